@@ -1,0 +1,36 @@
+# Renlet flow
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIGS := signoff/primitives.toml
+
+.PHONY: all env test views signoff clean
+
+all: env views signoff
+
+env: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+test: env
+	$(PY) -m pytest -v
+
+views: env
+	rm -rf build/primitives
+	$(PY) -m renlet.gallery build/primitives
+
+signoff: views
+	@status=0; \
+	for config in $(CONFIGS); do \
+		signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

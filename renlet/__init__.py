@@ -1,0 +1,6 @@
+# Renlet
+
+from .mos import FingeredMos
+from .units import Length
+
+__all__ = ["FingeredMos", "Length"]

@@ -1,0 +1,88 @@
+# Cell geometry
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from .kit import LAYERS
+
+
+@dataclass(frozen=True)
+class Rect:
+    layer: str
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+    net: str | None = None
+
+    def __post_init__(self):
+        if self.layer not in LAYERS:
+            raise ValueError(f"unknown layer {self.layer!r}")
+        if self.x1 <= self.x0 or self.y1 <= self.y0:
+            raise ValueError(f"empty rectangle on {self.layer}: {self.x0},{self.y0} {self.x1},{self.y1}")
+
+    def moved(self, dx: int, dy: int) -> "Rect":
+        return Rect(self.layer, self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy, self.net)
+
+
+@dataclass(frozen=True)
+class Pin:
+    """A port drawn as a labelled rectangle on a routing layer."""
+
+    net: str
+    layer: str
+    rect: tuple[int, int, int, int]
+
+    def moved(self, dx: int, dy: int) -> "Pin":
+        x0, y0, x1, y1 = self.rect
+        return Pin(self.net, self.layer, (x0 + dx, y0 + dy, x1 + dx, y1 + dy))
+
+    @property
+    def centre(self) -> tuple[int, int]:
+        x0, y0, x1, y1 = self.rect
+        return ((x0 + x1) // 2, (y0 + y1) // 2)
+
+
+@dataclass
+class Layout:
+    name: str
+    rects: list[Rect] = field(default_factory=list)
+    pins: list[Pin] = field(default_factory=list)
+
+    def add(self, layer: str, x0: int, y0: int, x1: int, y1: int, net: str | None = None) -> Rect:
+        rect = Rect(layer, x0, y0, x1, y1, net)
+        self.rects.append(rect)
+        return rect
+
+    def pin(self, net: str, rect: Rect):
+        self.pins.append(Pin(net, rect.layer, (rect.x0, rect.y0, rect.x1, rect.y1)))
+
+    def bbox(self) -> tuple[int, int, int, int]:
+        if not self.rects:
+            raise ValueError(f"layout {self.name} is empty")
+        return (
+            min(r.x0 for r in self.rects),
+            min(r.y0 for r in self.rects),
+            max(r.x1 for r in self.rects),
+            max(r.y1 for r in self.rects),
+        )
+
+    def at_origin(self) -> "Layout":
+        x0, y0, _, _ = self.bbox()
+        return Layout(
+            self.name,
+            [r.moved(-x0, -y0) for r in self.rects],
+            [p.moved(-x0, -y0) for p in self.pins],
+        )
+
+
+def column(lo: int, hi: int, size: int, space: int) -> list[int]:
+    """Lower edges of as many cuts as fit between lo and hi, centred on the 5 nm grid."""
+    room = hi - lo
+    if room < size:
+        return []
+    count = (room - size) // (size + space) + 1
+    span = count * size + (count - 1) * space
+    start = lo + ((room - span) // 2) // 5 * 5
+    return [start + i * (size + space) for i in range(count)]

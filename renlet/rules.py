@@ -1,0 +1,54 @@
+# Design rules used by the generators
+
+# Values in nanometres, each named by the SkyWater periphery rule that sets it.
+
+DIFFTAP_1 = 150      # diff and tap width
+DIFFTAP_2 = 420      # transistor width
+DIFFTAP_3 = 270      # diff to diff spacing
+DIFFTAP_8 = 180      # n-well enclosure of p+ diff
+DIFFTAP_9 = 340      # n+ diff to n-well spacing
+DIFFTAP_10 = 180     # n-well enclosure of n+ tap
+DIFFTAP_11 = 130     # p+ tap to n-well spacing
+
+NWELL_1 = 840        # n-well width
+NWELL_2A = 1270      # n-well spacing
+
+POLY_1A = 150        # gate length
+POLY_2 = 210         # poly spacing
+POLY_4 = 75          # poly on field to diff spacing
+POLY_7 = 250         # diff extension beyond gate
+POLY_8 = 130         # gate extension beyond diff
+
+LICON_1 = 170        # licon size
+LICON_2 = 170        # licon spacing
+LICON_5A = 40        # diff enclosure of licon
+LICON_5C = 60        # diff enclosure of licon, one pair of sides
+LICON_7 = 120        # tap enclosure of licon, one pair of sides
+LICON_8 = 50         # poly enclosure of licon
+LICON_8A = 80        # poly enclosure of licon, one pair of sides
+LICON_11 = 55        # diff licon to gate spacing
+LICON_14 = 190       # poly licon to diff spacing
+LICON_15 = 100       # npc enclosure of poly licon
+
+NPC_1 = 270          # npc width
+
+NSD_PSD_5 = 125      # implant enclosure of diff and tap
+NSD_PSD_1 = 380      # implant width
+NSD_PSD_2 = 380      # implant spacing
+
+LI_1 = 170           # li1 width
+LI_3 = 170           # li1 spacing
+LI_5 = 80            # li1 enclosure of licon, one pair of sides
+LI_6 = 56100         # li1 area, nm2
+
+CT_1 = 170           # mcon size
+CT_2 = 190           # mcon spacing
+
+MET1_1 = 140         # met1 width
+MET1_2 = 140         # met1 spacing
+MET1_4 = 30          # met1 enclosure of mcon
+MET1_5 = 60          # met1 enclosure of mcon, one pair of sides
+MET1_6 = 83000       # met1 area, nm2
+
+LU_2 = 15000         # n+ diff to p+ tap distance
+LU_3 = 15000         # p+ diff to n+ tap distance
