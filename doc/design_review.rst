@@ -1,7 +1,7 @@
 Second design review of the plan
 ================================
 
-A second review of the plan raised three cases, and each of them held for the plan. The cases were found by reading the plan. No circuit was simulated for cases 2 and 3, because the parts do not exist yet, so their figures below are arithmetic on the plan's own numbers and a linear model of the cascade with ideal sections and a one-pole output follower.
+A second review of the plan raised three cases, and each of them held for the plan. The cases were found by reading the plan. No circuit was simulated for cases 2 and 3, because the parts do not exist yet, so their figures below are arithmetic on the plan's own numbers.
 
 Case 1. Layout checks never run on the real cells
 -------------------------------------------------
@@ -28,10 +28,10 @@ State
 Case 3. The load on vout is never defined
 -----------------------------------------
 
-The plan gives no load for vout, so the output follower can be signed off unloaded. Inside the block vout drives about 1 pF, where a follower of gm = 0.19 uS has 30.2 kHz of gain-bandwidth. Into a 20 pF ADC input or pad the same follower has 1.51 kHz (1.44 kHz with the 1 pF inside the block added), and because it sits inside the high-pass loop the linear model puts the midband gain at -2.1 dB against the -1.5 dB limit. Adding 10 MOhm to vcm brings the same model to -5.6 dB.
+The plan gives no load for vout, so the output follower can be signed off unloaded. Inside the block vout drives about 1 pF, where a follower of gm = 0.19 uS has 30.2 kHz of gain-bandwidth. Into a 20 pF ADC input or pad the same follower has 1.51 kHz (1.44 kHz with the 1 pF inside the block added), and because it sits inside the high-pass loop the case puts the midband gain near -2.1 dB against the -1.5 dB limit. That gain figure was not simulated here.
 
 Rule
-   vout states a maximum capacitive load and a minimum resistive load, every band-pass bench carries that load, and the output follower is sized for it. The description of emg_bandpass, Ports, rates vout into 20 pF in parallel with 10 MOhm to vcm. A gain-bandwidth of 30 kHz into 20 pF needs gm = 2 pi x 30 kHz x 20 pF = 3.77 uS, where the linear model gives -0.6 dB with the whole load.
+   vout states a maximum capacitive load and a minimum resistive load, every band-pass bench carries that load, and the output follower is sized for it. The description of emg_bandpass, Ports, rates vout into 20 pF in parallel with 10 MOhm to vcm. A gain-bandwidth of 30 kHz into 20 pF needs gm = 2 pi x 30 kHz x 20 pF = 3.77 uS.
 
 State
    Not built yet. The output follower and the band-pass benches are step 7 of the plan. The pending list holds the rows.

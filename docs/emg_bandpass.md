@@ -17,7 +17,7 @@ This description comes before the design. Nothing of the block is built yet.
 
 Both corner frequencies scale with ibias. The required accuracy of ibias is set by the sizing study, which reserves a share of the corner spread for reference error, and the AC bench runs at both ends of that accuracy. I27 and the value of vcm also come from the sizing study. The bias trim DAC must span the capacitor spread (cap_low -12.7 %, cap_high +13.6 %) plus the reference error of +-2 %, which is a current from -14.4 % to +15.9 % of nominal, with a step no coarser than 2 %.
 
-Every band-pass bench carries the rated load on vout, and the output follower is sized for it. The follower sits inside the high-pass loop, and too little gain-bandwidth lowers the midband gain. It needs 30 kHz of gain-bandwidth into 20 pF, which takes gm = 2 pi x 30 kHz x 20 pF = 3.77 uS, about twenty times the 0.19 uS that gives the same bandwidth into the 1 pF inside the block. Note that the resistive load also costs about 0.3 dB of midband gain at that gm, because the follower's output resistance is near 1/gm. You must not load vout beyond its rating, and an ADC input or a pad that needs more must be buffered outside the block.
+Every band-pass bench carries the rated load on vout, and the output follower is sized for it. The follower sits inside the high-pass loop, and too little gain-bandwidth lowers the midband gain. It needs 30 kHz of gain-bandwidth into 20 pF, which takes gm = 2 pi x 30 kHz x 20 pF = 3.77 uS, about twenty times the 0.19 uS that gives the same bandwidth into the 1 pF inside the block. You must not load vout beyond its rating, and an ADC input or a pad that needs more must be buffered outside the block.
 
 ## Specification
 
