@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import datetime
 from pathlib import Path
 
 import gdstk
@@ -10,6 +11,9 @@ from .geometry import Layout
 from .kit import LABELS, LAYERS, LEF_LAYERS, PINS
 
 GENERATOR = "renlet.emit"
+
+# Fixed GDS timestamp, so that a rebuilt layout is byte for byte the same
+EPOCH = datetime.datetime(2000, 1, 1)
 
 
 def spice(desc) -> str:
@@ -42,7 +46,7 @@ def gds_library(layout: Layout) -> gdstk.Library:
 
 
 def write_gds(layout: Layout, path: Path):
-    gds_library(layout).write_gds(str(path), timestamp=_EPOCH)
+    gds_library(layout).write_gds(str(path), timestamp=EPOCH)
 
 
 def lef(desc, layout: Layout) -> str:
@@ -71,9 +75,9 @@ def lef(desc, layout: Layout) -> str:
         lines += [f"        RECT {_rect(r)} ;" for r in shapes]
         lines += ["    END", f"  END {port}"]
     lines.append("  OBS")
+    pinned_shapes = {(p.layer, p.net) for p in layout.pins}
     for layer in LEF_LAYERS:
-        pin_layers = {(p.layer, p.net) for p in layout.pins}
-        shapes = [r for r in layout.rects if r.layer == layer and (layer, r.net) not in pin_layers]
+        shapes = [r for r in layout.rects if r.layer == layer and (layer, r.net) not in pinned_shapes]
         if shapes:
             lines.append(f"    LAYER {LEF_LAYERS[layer]} ;")
             lines += [f"      RECT {_rect(r)} ;" for r in shapes]
@@ -90,7 +94,7 @@ def write_views(desc, folder: Path) -> dict[str, Path]:
     paths = {kind: folder / f"{desc.name}.{kind}" for kind in ("spice", "lef", "gds")}
     paths["spice"].write_text(texts["spice"])
     paths["lef"].write_text(texts["lef"])
-    library.write_gds(str(paths["gds"]), timestamp=_EPOCH)
+    library.write_gds(str(paths["gds"]), timestamp=EPOCH)
     return paths
 
 
@@ -100,8 +104,3 @@ def _um(nm: int) -> str:
 
 def _rect(rect) -> str:
     return f"{_um(rect.x0)} {_um(rect.y0)} {_um(rect.x1)} {_um(rect.y1)}"
-
-
-import datetime as _datetime
-
-_EPOCH = _datetime.datetime(2000, 1, 1)

@@ -118,6 +118,8 @@ class Quantity:
     def __truediv__(self, other):
         if isinstance(other, Quantity):
             return self.value / self._same(other).value
+        if isinstance(other, Length) or isinstance(other, bool) or not isinstance(other, Real):
+            raise UnitError(f"{type(self).__name__} can only be divided by a plain number or its own kind")
         return self * (1 / other)
 
     def __lt__(self, other):

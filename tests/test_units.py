@@ -61,6 +61,10 @@ def test_products_of_kinds_raise():
         Length(150) * Voltage(0.9)
     with pytest.raises(UnitError):
         Length(150) * 1.5
+    with pytest.raises(UnitError):
+        Voltage(0.9) / Length(150)
+    with pytest.raises(UnitError):
+        Voltage(0.9) / Current(1e-6)
 
 
 def test_scaling():
