@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all env test views signoff clean
+.PHONY: all env test views sizing signoff clean
 
 all: env views signoff
 
@@ -22,7 +22,10 @@ test: env
 
 views: env
 	rm -rf build/primitives
-	$(PY) -m renlet.gallery build/primitives
+	$(PY) -m renlet.primitives.gallery build/primitives
+
+sizing: env
+	$(PY) -m renlet.sizing
 
 signoff: views
 	@status=0; \

@@ -1,37 +1,109 @@
-Second design review of the plan
-================================
+Review table
+============
 
-A second review of the plan raised three cases, and each of them held for the plan. The cases were found by reading the plan. No circuit was simulated for cases 2 and 3, because the parts do not exist yet, so their figures below are arithmetic on the plan's own numbers.
+Each finding of the design review of the architecture has one row here, from the first review (R1 to R9), the second review (S1 to S3) and the probes and third review (P1, P2 and F1 to F5). Severity is high where the fault would let a block that misses its specification sign off, medium where a row would fail late and low otherwise, and a row stays open until the step of the plan named in its last column has landed.
 
-Case 1. Layout checks never run on the real cells
--------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 16 27 7 27 23
 
-CI calls only ``make test`` and ``make signoff``, so the centroid and ring checks never run on the cells that are shipped. A later layout change that opens a guard ring or shifts a pair unit would therefore land green. The ``[[fault]]`` entries show only that the checks reject a patched copy, not that the real cells pass them.
-
-Rule
-   ``.ci/run`` must build every view and run ``make check-layout`` on every unpatched cell before ``make signoff``, and it must fail when any check fails.
-
-State
-   The ring check and the centroid check are not built yet (steps 3 and 4 of the plan). ``make signoff``, which ``.ci/run`` calls, already rebuilds every view from source. The pending list holds the row.
-
-Case 2. The corner budget leaves nothing for the reference current
-------------------------------------------------------------------
-
-Both corner frequencies scale with ibias, and the spread budget spends the whole window. At cap_high (+13.6 %) with gm 4 % low and mismatch and parasitics 3 % low, the upper corner is 1173 / 1.136 x 0.96 x 0.97 = 961.5 Hz against the 960 Hz limit, and the lower corner is 195 / 1.136 x 0.96 x 0.97 = 159.8 Hz against 160 Hz. A reference 5 % low moves the upper corner to 913.5 Hz while every bench stays green, because every bench feeds an exact PTAT current. Even a reference 2 % low gives 942.3 Hz, so the reserve for the reference must come out of the other shares, which leaves about 5.1 % for gm, mismatch and parasitics together (960 / 1032.6 / 0.98 = 0.949).
-
-Rule
-   The ibias port states its accuracy, and the sizing study reserves the reference error in the spread budget. The AC bench runs at both ends of the stated ibias accuracy. The bias trim DAC has a range and a step tied to the capacitor spread and the reference error. The description of emg_bandpass, Ports, sets the target at +-2 % untrimmed, which gives a trim span of -14.4 % to +15.9 % of nominal current with a step no coarser than 2 %.
-
-State
-   Not built yet. The sizing study is step 2, the band-pass benches are step 7, and the bias trim DAC belongs to the later work of step 13 and on. The pending list holds the rows.
-
-Case 3. The load on vout is never defined
------------------------------------------
-
-The plan gives no load for vout, so the output follower can be signed off unloaded. Inside the block vout drives about 1 pF, where a follower of gm = 0.19 uS has 30.2 kHz of gain-bandwidth. Into a 20 pF ADC input or pad the same follower has 1.51 kHz (1.44 kHz with the 1 pF inside the block added), and because it sits inside the high-pass loop the case puts the midband gain near -2.1 dB against the -1.5 dB limit. That gain figure was not simulated here.
-
-Rule
-   vout states a maximum capacitive load and a minimum resistive load, every band-pass bench carries that load, and the output follower is sized for it. The description of emg_bandpass, Ports, rates vout into 20 pF in parallel with 10 MOhm to vcm. A gain-bandwidth of 30 kHz into 20 pF needs gm = 2 pi x 30 kHz x 20 pF = 3.77 uS.
-
-State
-   Not built yet. The output follower and the band-pass benches are step 7 of the plan. The pending list holds the rows.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1, corners leave their windows at the cap corners
+     - With the sections at exactly 200 Hz and 1200 Hz and gm budgeted at +-7 %, cap_low (12.7 % low) takes f_high to 1508 Hz against 1440 Hz, and cap_high (13.6 % high) takes f_low to 158 Hz against 160 Hz.
+     - high
+     - The cascade's corners are centred near 195 Hz and 1172 Hz with the shares of F4, MIM units are 10 um or more, and ``make crossings`` crosses every process with cap low and cap high.
+     - Covered for the sizing by ``tests/test_sizing_spice.py::test_cap_spread_against_kit_simulation`` and ``tests/test_sizing.py::test_section_frequencies_centre_the_corners``. The crossing study (``make crossings``, step 12) is open.
+   * - R2, no headroom at vcm = 0.9 V
+     - An nfet-input pair with diode-connected degeneration and its inputs at 0.8 V leaves its tail node between -28 mV and +81 mV at ss_0 for W/L from 1 to 100, below the 94 mV (4 UT) that a weak-inversion sink needs.
+     - medium
+     - vcm is a sized port and the inputs are nfets. Every current source keeps 4 UT at ss_0, fs_0 and 1.62 V with the inputs at vcm +- the peak of the 1 % THD point, and F1 widens the row to every saturated device.
+     - Covered for the sizing by ``tests/test_sizing.py::test_vcm_window`` and ``test_vcm_window_takes_the_worst_corner``, with the study's own vcm bounds from a kit probe at every corner and at ss_0, sf_0, fs_0 and ff_70 with 1.62 V. The transconductor's headroom row (step 6) is open.
+   * - R3, noise, linearity and dynamic range budgets disagreed
+     - A cell with -50 dB of HD3 at 100 mV needs a linear range of 0.51 V and has a noise excess of 10 to 20, which gives 210 uV to 320 uV of output noise against 150 uV and 47 dB of dynamic range against the 50 dB row.
+     - medium
+     - Linearity is set from the filter, with a linear range near 0.25 V. The filter must reach -46 dB at 200 mVpp and 1 % THD at 290 mVpp or more, the capacitors are doubled to 56 pF, and noise is budgeted as 2nL times a resistor's.
+     - Covered for the sizing by ``tests/test_sizing_spice.py::test_resistor_cascade_noise_against_ngspice`` and ``test_hd3_against_transient``, and ``tests/test_sizing.py::test_noise_budget`` and ``test_thd_target``. The band-pass bench's dr and thd rows (step 7) are open.
+   * - R4, output conductance eats the midband gain
+     - nfet_01v8 at L = 4 um and 10 nA has an Early voltage of 8 V to 10 V, so with a 0.51 V linear range gm/go is about 26, the midband gain is -1.61 dB against -1.5 dB and f_high moves to 1335 Hz.
+     - medium
+     - gm/go is budgeted at 100 or more at every corner, go is carried in the sizing model, and the linear range is kept no larger than the filter needs.
+     - Covered for the sizing by ``tests/test_sizing.py::test_output_conductance_lowers_gain``. The transconductor bench's gm/go row (step 6) is open.
+   * - R5, PTAT bias does not hold a pfet's gm
+     - Under a PTAT current the gm of a 4/4 pfet_01v8 moves from 7 % low to 12 % high between 0 C and 70 C, while nfet_01v8 stays within 0.5 % at all fifteen process and temperature points.
+     - medium
+     - The devices that set gm are nfets, and pfets serve only as loads and mirrors.
+     - The transconductor bench's gm row (step 6), held to +-1 % by P1. Open.
+   * - R6, Magic counts met4 over the MIM plate
+     - A 20 um unit with met4 over its plate extracts 33.9 fF of met4 to met3 coupling beside the device (84.03 aF/um2 in the Magic tech file), which is 4.2 % high against the +-2 % of mim.c_err_pct.
+     - medium
+     - Each top plate is reached by a narrow met4 strap over one via3 column, no other wire crosses a plate, and a one-unit array is extracted with ``signoff extract`` before any larger array is drawn.
+     - The one-unit extraction and the mim bench's mim.c_err_pct and mim.ratio_err_pct at every corner (step 5). Open, with the pending rows primitives:spec:mim_value and primitives:spec:mim_ratio.
+   * - R7, the centroid check would misgroup devices
+     - KLayout names source and drain by geometry, so the mirrored fingers of a correct ABBA pair land in a group keyed on the tail net with a centroid one finger pitch off, and an empty group from a wrong layer would pass.
+     - high
+     - Devices are grouped by declared group nets on either terminal and declared common nets are ignored. The check fails on a missing, duplicated, wrongly sized or unassigned device and on an empty group.
+     - The centroid check's tests for a mirrored unit, an empty group, a missing device and both orders of two unequal centroids (step 4). Open, with the pending row renlet:centroid_check.
+   * - R8, CI would overrun 60 minutes on 2 cores
+     - The plan's figures give about 76 CPU minutes for the band-pass benches (44 of them in the 1 % THD search) and about 15 for faults and re-extraction, which with DRC, LVS, the gallery and the tests comes to 58 to 70 minutes on 2 cores.
+     - low
+     - The 1 % THD search is seeded from the THD at 200 mVpp and confirmed by at most 3 transients, a THD transient settles for a counted 8 ms and measures 4 periods, and CI is budgeted at 90 CPU minutes.
+     - ``.ci/run`` timed under ``taskset -c 0,1`` at steps 7 and 10 must stay within 45 minutes. The figure for step 1 (39 s) is given in Renlet, section CI. Open.
+   * - R9, three steps were larger than one issue
+     - The whole band-pass layout (about 270 MIM units, five transconductors, the followers, the bias and the rings) with its DRC and LVS iterations and a 20-minute sign-off, or five faults with the crossings and 200 samples, cannot fit in three hours.
+     - low
+     - The work is split into one cell or one array an issue (steps 6 to 12), and ``signoff run --only`` and ``signoff sim --corner tt_27`` are used while working.
+     - The order of work itself, in which each of steps 6 to 12 lands as one issue. Open until step 12.
+   * - S1, CI never runs the layout checks on the shipped cells
+     - A floorplan change opens a guard ring or shifts one pair unit, and DRC, LVS and every row still pass, because mismatch samples hold no layout gradient and the ``[[fault]]`` entries only show that the checks reject a patched copy.
+     - high
+     - ``.ci/run`` builds every view and runs ``make check-layout`` on every unpatched cell that declares a ring or a centroid before ``make signoff``, and it fails when any check fails.
+     - The ring check (step 3) and the centroid check (step 4), run by ``.ci/run`` on every shipped cell. Open, held by the pending row renlet:check_layout_in_ci.
+   * - S2, the corner budget left nothing for the reference current
+     - Stacking cap_high, gm 4 % low and mismatch 3 % low put the upper corner at 961.5 Hz against 960 Hz, and a reference only 2 % low takes it to 942 Hz with every bench green, because every bench feeds an exact PTAT current.
+     - high
+     - ibias is rated at +-2 % untrimmed and the AC bench runs at both ends of that rating. The bias trim DAC must span -14.4 % to +15.9 % of nominal current in steps of 2 % or finer, and the shares are those of F4.
+     - Covered for the sizing by ``tests/test_sizing.py::test_stacked_edges`` and ``test_stacked_edge_just_past_fails``. The AC bench at ibias -2 % and +2 % (step 7) is open, with the pending rows bandpass:ibias_accuracy and renlet:trim_dac.
+   * - S3, the load on vout was never defined
+     - A follower of 0.19 uS meets 30 kHz into the 1 pF inside the block, but into a 20 pF ADC input its bandwidth falls to about 1.4 kHz, which inside the high-pass loop drops the midband gain to about -2.1 dB (arithmetic, not simulated).
+     - high
+     - vout is rated into at most 20 pF in parallel with at least 10 MOhm to vcm, every band-pass bench carries that load, and the output buffer of F2 is sized for 3.77 uS (30 kHz into 20 pF).
+     - The band-pass benches with the rated load and the buffer's gain-bandwidth into 20 pF (step 7). Open, with the pending row bandpass:vout_load.
+   * - P1, gm under PTAT holds only deep in weak inversion
+     - nfet_01v8 gm moves 1.9 % over the 11 corners at W/L 2/8 and 100 nA and stays within 0.5 % only at 10/2 or at 4/4 and 10 nA, while pfet gm moves by 1.6 to 20.4 points with size and current.
+     - medium
+     - The devices that set gm are nfets, wide and short enough to sit deep in weak inversion, and the gm share is +-1 %.
+     - The transconductor's gm row at 13 corners (step 6). Open.
+   * - P2, the kit's mismatch moves only threshold
+     - Under tt_mm the gm of a 4/4 nfet at a fixed 30 nA moves 0.0003 %, while its current at a fixed Vgs moves 2.2 % to 2.6 %.
+     - medium
+     - The mismatch share is carried by the bias mirrors, which are sized for it.
+     - The transconductor's gm_mc row (step 6) and the bias mirror bench. Open.
+   * - F1, the stacked diode form has no usable vcm
+     - At vcm 1.3 V the diode-side input nfet has 3 mV across it at sf_0 and 1.62 V and 26 mV at 1.8 V at the 200 mVpp peak (Gm 26 % low), because its drain hangs a pfet gate voltage (0.98 V at sf_0) below vdd, and at vcm 1.0 V the common node has no room for a tail.
+     - medium
+     - The split-tail form with a replica-biased degeneration device is the first choice, with vcm near 0.9 V. The headroom row covers every saturated device at every corner and at ss_0, sf_0 and fs_0 with 1.62 V, and the crossings gain sf_0 and fs_0 at 1.62 V.
+     - Covered for the sizing by ``tests/test_sizing.py::test_vcm_window``. The transconductor's headroom row (step 6) and the follower's operating point at sf_0 and 1.62 V (step 7) are open.
+   * - F2, the rated load moved the corners
+     - With the output follower inside the high-pass loop, the four rated load cases (none, 20 pF, 10 MOhm and both) moved f_low from 193.8 Hz to 199.1 Hz (2.7 %) with no share in the budget, and 0.26 uA gave 3.3 uS rather than 3.77 uS.
+     - high
+     - vout is driven by a separate buffer outside every loop with about 0.30 uA of tail current, and the AC bench runs all four load cases.
+     - Covered for the sizing by ``tests/test_sizing.py::test_output_buffer_outside_loops``. The four load cases of the band-pass AC bench (step 7) are open.
+   * - F3, the mirror error left out the second device
+     - A 200-sample run of 4/4 mirror branches at 10 nA gave 3.0 % and 2.9 % with a correlation of 0.47, and at the plan's 1 % per branch the corners' 3 sigma is 2.8 %.
+     - medium
+     - Branch error is taken as sqrt(2) sigma(Vth) / (n UT) with the shared reference counted, and each branch is sized for 0.6 %.
+     - Covered for the sizing by ``tests/test_sizing.py::test_mirror_branch_error``. ``make mc`` on the bias bench (step 11) is open.
+   * - F4, the stacked shares did not fit
+     - At cap_high f_low = 195 x 0.98 x 0.98 x 0.97 / 1.136 = 159.9 Hz, under 160 Hz, because the plan had divided the shares where they multiply.
+     - high
+     - Shares of +-2 % for the reference, +-1 % for gm and +-2.5 % for mismatch and parasitics, multiplied, centre the corners at 195.3 Hz and 1172 Hz with 1.6 % of margin at every edge.
+     - Covered for the sizing by ``tests/test_sizing.py::test_stacked_edges``, with a case just past each of the four stacked edges in ``test_stacked_edge_just_past_fails``. The AC bench at ibias -2 % and +2 % (step 7) and the crossing study (step 12) are open.
+   * - F5, narrower degeneration devices do not linearise more
+     - With 4/4 inputs and a 20 nA tail, degeneration devices from 4/4 down to 0.42/8 compress 10 % at 60 mV to 68 mV against 28 mV for a plain pair, a factor of 2.1 to 2.4, which by the plan's scaling gives about -42 dB of filter THD at 200 mVpp against the -46 dB target.
+     - medium
+     - The factor of 3.5 comes from the split-tail form's current ratio or from bump devices, and noise and current are budgeted from what is measured.
+     - The transconductor's linear range and HD3 rows at every corner (step 6). Open.

@@ -1,6 +1,6 @@
 # Renlet
 
-from .mos import FingeredMos
+from .primitives import FingeredMos
 from .units import Length
 
 __all__ = ["FingeredMos", "Length"]

@@ -24,11 +24,15 @@ class Device:
     polarity: str
     min_w_nm: int
     min_l_nm: int
+    max_w_nm: int
+    max_l_nm: int
 
 
+# The last bins of nshort_model and pshort_model in the kit's continuous models
+# end at W = 1010 um and L = 20.2 um, and ngspice finds no model one grid step past either.
 DEVICES = {
-    "nfet_01v8": Device("nfet_01v8", "sky130_fd_pr__nfet_01v8", "n", 420, 150),
-    "pfet_01v8": Device("pfet_01v8", "sky130_fd_pr__pfet_01v8", "p", 420, 150),
+    "nfet_01v8": Device("nfet_01v8", "sky130_fd_pr__nfet_01v8", "n", 420, 150, 1_010_000, 20_200),
+    "pfet_01v8": Device("pfet_01v8", "sky130_fd_pr__pfet_01v8", "p", 420, 150, 1_010_000, 20_200),
 }
 
 

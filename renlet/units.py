@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 from fractions import Fraction
 from numbers import Real
@@ -10,11 +11,11 @@ GRID_NM = 5
 
 
 class UnitError(TypeError):
-    """Two kinds of quantity were mixed, or a quantity has the wrong kind."""
+    """Two kinds of quantity were mixed, or a value is not a finite number of the right kind."""
 
 
 class GridError(ValueError):
-    """A length is off the manufacturing grid, negative or zero where it must not be."""
+    """A length or count is off the manufacturing grid or outside the range the kit allows."""
 
 
 @dataclass(frozen=True, order=True)
@@ -30,14 +31,21 @@ class Length:
             raise GridError(f"length {self.nm} nm is off the {GRID_NM} nm grid")
 
     @classmethod
-    def from_um(cls, value) -> "Length":
+    def from_um(cls, value, name: str = "length") -> "Length":
         if isinstance(value, Length):
             return value
         if isinstance(value, Quantity) or isinstance(value, bool) or not isinstance(value, (Real, str)):
-            raise UnitError(f"a length in um must be a plain number, got {value!r}")
-        exact = Fraction(str(value)) * 1000
+            raise UnitError(f"{name} in um must be a plain number, got {value!r}")
+
+        # Read the text exactly, so 0.15 stays 150 nm
+        try:
+            exact = Fraction(str(value)) * 1000
+        except (ValueError, ZeroDivisionError):
+            raise UnitError(f"{name} must be a finite number of um, got {value!r}") from None
         if exact.denominator != 1:
-            raise GridError(f"length {value} um is not a whole number of nanometres")
+            raise GridError(f"{name} {value} um is not a whole number of nanometres")
+        if exact.numerator % GRID_NM:
+            raise GridError(f"{name} {value} um is off the {GRID_NM} nm grid")
         return cls(int(exact))
 
     @property
@@ -80,7 +88,7 @@ def format_um(nm: int) -> str:
 
 def positive_length(name: str, value) -> Length:
     """A width or length that must be on the grid and larger than zero."""
-    length = Length.from_um(value) if not isinstance(value, Length) else value
+    length = Length.from_um(value, name)
     if length.nm <= 0:
         raise GridError(f"{name} must be larger than 0 nm, got {length.nm} nm")
     return length
@@ -96,6 +104,8 @@ class Quantity:
     def __post_init__(self):
         if isinstance(self.value, (Quantity, Length)) or isinstance(self.value, bool) or not isinstance(self.value, Real):
             raise UnitError(f"{type(self).__name__} needs a plain number, got {self.value!r}")
+        if not _finite(self.value):
+            raise UnitError(f"{type(self).__name__} needs a finite number, got {self.value!r}")
 
     def _same(self, other):
         if type(other) is not type(self):
@@ -144,6 +154,13 @@ class Quantity:
 
     def __str__(self):
         return f"{self.value:g} {self.symbol}"
+
+
+def _finite(value) -> bool:
+    try:
+        return math.isfinite(value)
+    except OverflowError:
+        return False
 
 
 class Voltage(Quantity):

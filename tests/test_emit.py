@@ -6,9 +6,10 @@ import re
 import klayout.db as kdb
 import pytest
 
-from renlet import emit, gallery
+from renlet import emit
 from renlet.geometry import Layout, Rect
-from renlet.mos import FingeredMos
+from renlet.primitives import gallery
+from renlet.primitives.mos import FingeredMos
 
 GALLERY = gallery.cells()
 
@@ -52,7 +53,7 @@ def test_gds_labels_on_met1(tmp_path, desc):
 @pytest.mark.parametrize("desc", GALLERY, ids=lambda desc: desc.name)
 def test_lef_size_and_pins(desc):
     cell = desc.layout()
-    text = emit.lef(desc, cell)
+    text = emit.lef(desc, cell, generator=gallery.GENERATOR)
     _, _, x1, y1 = cell.bbox()
     size = re.search(r"^\s*SIZE (\S+) BY (\S+) ;", text, re.M)
     assert size and (nm(size.group(1)), nm(size.group(2))) == (x1, y1)
@@ -72,7 +73,7 @@ def test_lef_without_gate_pin_raises():
     cell = desc.layout()
     cell.pins = [pin for pin in cell.pins if pin.net != "g"]
     with pytest.raises(ValueError, match="without a labelled pin: g"):
-        emit.lef(desc, cell)
+        emit.lef(desc, cell, generator=gallery.GENERATOR)
 
 
 def test_unpinned_description_writes_nothing(tmp_path):
@@ -82,7 +83,7 @@ def test_unpinned_description_writes_nothing(tmp_path):
             return dataclasses.replace(cell, pins=[pin for pin in cell.pins if pin.net != "g"])
 
     with pytest.raises(ValueError):
-        emit.write_views(Unpinned("nfet_01v8", "1", "0.15", 1), tmp_path)
+        emit.write_views(Unpinned("nfet_01v8", "1", "0.15", 1), tmp_path, generator=gallery.GENERATOR)
     assert list(tmp_path.iterdir()) == []
 
 

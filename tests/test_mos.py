@@ -2,51 +2,85 @@
 
 import pytest
 
-from renlet import emit, gallery
+from renlet import emit
 from renlet.kit import KitError
-from renlet.mos import FingeredMos
+from renlet.primitives import gallery
+from renlet.primitives.mos import MAX_FINGERS, FingeredMos
 from renlet.units import GridError, UnitError
 
 PORTS = ("d", "g", "s", "b")
 GALLERY = gallery.cells()
+GENERATOR = gallery.GENERATOR
+NAN = float("nan")
+INF = float("inf")
 
 
 # Reject malformed descriptions before any view is written
-@pytest.mark.parametrize("args, kwargs, error", [
-    (("nfet_99v9", "1", "0.15", 1), {}, KitError),
-    (("nfet_01v8", "1", "0.15", 1), {"kit": "nokit"}, KitError),
-    (("nfet_01v8", "1.0025", "0.15", 1), {}, GridError),
-    (("nfet_01v8", "0", "0.15", 1), {}, GridError),
-    (("nfet_01v8", "1", "0", 1), {}, GridError),
-    (("pfet_01v8", "-1", "0.15", 1), {}, GridError),
-    (("nfet_01v8", "1", "0.15", 0), {}, GridError),
-    (("nfet_01v8", "1", "0.15", 1.5), {}, UnitError),
-    (("nfet_01v8", "1", "0.15", True), {}, UnitError),
-    (("nfet_01v8", "0.415", "0.15", 1), {}, GridError),
-    (("pfet_01v8", "1", "0.145", 1), {}, GridError),
-    (("nfet_01v8", "1", "0.15", 1, 0), {}, GridError),
-], ids=["device", "kit", "w_off_grid", "w_zero", "l_zero", "w_negative",
-        "fingers_zero", "fingers_fraction", "fingers_bool", "w_below_min", "l_below_min", "columns_zero"])
-def test_malformed_description_writes_nothing(tmp_path, args, kwargs, error):
+MALFORMED = [
+    pytest.param(("nfet_99v9", "1", "0.15", 1), {}, KitError, "device", id="device"),
+    pytest.param(("nfet_01v8", "1", "0.15", 1), {"kit": "nokit"}, KitError, "kit", id="kit"),
+    pytest.param(("nfet_01v8", "1.0025", "0.15", 1), {}, GridError, "finger width", id="w_off_grid"),
+    pytest.param(("nfet_01v8", "1.002", "0.15", 1), {}, GridError, "finger width", id="w_off_5nm_grid"),
+    pytest.param(("nfet_01v8", "0", "0.15", 1), {}, GridError, "finger width", id="w_zero"),
+    pytest.param(("nfet_01v8", "1", "0", 1), {}, GridError, "gate length", id="l_zero"),
+    pytest.param(("pfet_01v8", "-1", "0.15", 1), {}, GridError, "finger width", id="w_negative"),
+    pytest.param(("nfet_01v8", "1", "0.15", 0), {}, GridError, "fingers", id="fingers_zero"),
+    pytest.param(("nfet_01v8", "1", "0.15", 1.5), {}, UnitError, "fingers", id="fingers_fraction"),
+    pytest.param(("nfet_01v8", "1", "0.15", True), {}, UnitError, "fingers", id="fingers_bool"),
+    pytest.param(("nfet_01v8", "0.415", "0.15", 1), {}, GridError, "finger width", id="w_below_min"),
+    pytest.param(("pfet_01v8", "1", "0.145", 1), {}, GridError, "gate length", id="l_below_min"),
+    pytest.param(("nfet_01v8", "1", "0.15", 1, 0), {}, GridError, "contact columns", id="columns_zero"),
+    pytest.param(("nfet_01v8", "abc", "0.15", 1), {}, UnitError, "finger width", id="w_text"),
+    pytest.param(("nfet_01v8", NAN, "0.15", 1), {}, UnitError, "finger width", id="w_nan"),
+    pytest.param(("nfet_01v8", INF, "0.15", 1), {}, UnitError, "finger width", id="w_inf"),
+    pytest.param(("pfet_01v8", -INF, "0.15", 1), {}, UnitError, "finger width", id="w_minus_inf"),
+    pytest.param(("nfet_01v8", "1", "abc", 1), {}, UnitError, "gate length", id="l_text"),
+    pytest.param(("pfet_01v8", "1", NAN, 1), {}, UnitError, "gate length", id="l_nan"),
+    pytest.param(("nfet_01v8", "1", INF, 1), {}, UnitError, "gate length", id="l_inf"),
+    pytest.param(("nfet_01v8", "1", -INF, 1), {}, UnitError, "gate length", id="l_minus_inf"),
+    pytest.param(("nfet_01v8", "100.005", "1", 1), {}, GridError, "finger width", id="nfet_w_past_finger_bound"),
+    pytest.param(("pfet_01v8", "100.005", "1", 1), {}, GridError, "finger width", id="pfet_w_past_finger_bound"),
+    pytest.param(("nfet_01v8", 1000, "1", 1), {}, GridError, "finger width", id="w_nm_given_as_um"),
+    pytest.param(("nfet_01v8", "1", "20.205", 1), {}, GridError, "gate length", id="nfet_l_past_bins"),
+    pytest.param(("pfet_01v8", "1", "20.205", 1), {}, GridError, "gate length", id="pfet_l_past_bins"),
+    pytest.param(("nfet_01v8", 1000000, "1", 1), {}, GridError, "finger width", id="w_one_metre"),
+    pytest.param(("nfet_01v8", "1", "0.15", MAX_FINGERS + 1), {}, GridError, "fingers", id="fingers_past_bound"),
+    pytest.param(("nfet_01v8", "1", "0.15", 1000000), {}, GridError, "fingers", id="fingers_million"),
+]
+
+
+@pytest.mark.parametrize("args, kwargs, error, field", MALFORMED)
+def test_malformed_description_writes_nothing(tmp_path, args, kwargs, error, field):
     with pytest.raises(error) as caught:
-        emit.write_views(FingeredMos(*args, **kwargs), tmp_path)
+        emit.write_views(FingeredMos(*args, **kwargs), tmp_path, generator=GENERATOR)
     print(f"{args} {kwargs}: {caught.value}")
+    assert field in str(caught.value)
     assert list(tmp_path.iterdir()) == []
 
 
-def test_good_description_writes_three_views(tmp_path):
-    desc = FingeredMos("nfet_01v8", "1", "0.15", 1)
-    emit.write_views(desc, tmp_path)
+# Accept descriptions at each bound and write their views
+@pytest.mark.parametrize("args", [
+    pytest.param(("nfet_01v8", "1", "0.15", 1), id="nfet_small"),
+    pytest.param(("nfet_01v8", "100", "1", 1), id="nfet_w_at_finger_bound"),
+    pytest.param(("pfet_01v8", "100", "1", 1), id="pfet_w_at_finger_bound"),
+    pytest.param(("nfet_01v8", "1", "20.2", 1), id="nfet_l_at_bin_end"),
+    pytest.param(("pfet_01v8", "1", "20.2", 1), id="pfet_l_at_bin_end"),
+    pytest.param(("pfet_01v8", "100", "20.2", 1), id="pfet_w_and_l_at_bounds"),
+    pytest.param(("nfet_01v8", "1", "0.15", MAX_FINGERS), id="fingers_at_bound"),
+])
+def test_good_description_writes_three_views(tmp_path, args):
+    desc = FingeredMos(*args)
+    emit.write_views(desc, tmp_path, generator=GENERATOR)
     names = sorted(path.name for path in tmp_path.iterdir())
-    print(f"wrote {names}")
+    print(f"{args}: wrote {names}")
     assert names == sorted(f"{desc.name}.{kind}" for kind in ("spice", "lef", "gds"))
 
 
 # Check the SPICE view
 @pytest.mark.parametrize("desc", GALLERY, ids=lambda desc: desc.name)
 def test_spice_is_one_kit_device(desc):
-    lines = emit.spice(desc).splitlines()
-    assert lines[0].startswith("*") and emit.GENERATOR in lines[0]
+    lines = emit.spice(desc, generator=GENERATOR).splitlines()
+    assert lines[0].startswith("*") and GENERATOR in lines[0]
     assert lines[1].split() == [".subckt", desc.name, *PORTS]
 
     devices = [line for line in lines if line and line[0] not in "*."]

@@ -26,13 +26,54 @@ def test_grid_lengths_are_whole_nm():
 @pytest.mark.parametrize("name", ["finger width", "gate length"])
 @pytest.mark.parametrize("value", ["0", 0, Length(0), "-1", Length(-5)])
 def test_non_positive_length_raises(name, value):
-    with pytest.raises(GridError):
+    with pytest.raises(GridError, match=name):
         positive_length(name, value)
 
 
 def test_float_nm_raises():
     with pytest.raises(UnitError):
         Length(1000.0)
+
+
+# Reject values that are not finite numbers, naming the field
+NOT_FINITE = [
+    pytest.param("abc", id="text"),
+    pytest.param("", id="empty"),
+    pytest.param("1/0", id="divide_by_zero"),
+    pytest.param(float("nan"), id="nan"),
+    pytest.param(float("inf"), id="inf"),
+    pytest.param(float("-inf"), id="minus_inf"),
+    pytest.param("nan", id="nan_text"),
+]
+
+
+@pytest.mark.parametrize("value", NOT_FINITE)
+def test_from_um_refuses_non_finite(value):
+    with pytest.raises(UnitError, match="finger width") as caught:
+        Length.from_um(value, "finger width")
+    print(f"{value!r}: {caught.value}")
+
+
+@pytest.mark.parametrize("name", ["finger width", "gate length"])
+@pytest.mark.parametrize("value", NOT_FINITE)
+def test_positive_length_refuses_non_finite(name, value):
+    with pytest.raises(UnitError, match=name) as caught:
+        positive_length(name, value)
+    print(f"{name} {value!r}: {caught.value}")
+
+
+@pytest.mark.parametrize("make", [
+    pytest.param(lambda: Voltage(float("nan")), id="voltage_nan"),
+    pytest.param(lambda: Voltage(float("-inf")), id="voltage_minus_inf"),
+    pytest.param(lambda: Current(float("inf")), id="current_inf"),
+    pytest.param(lambda: Capacitance(float("nan")), id="capacitance_nan"),
+    pytest.param(lambda: Voltage(10 ** 400), id="voltage_past_float"),
+    pytest.param(lambda: Voltage(1e308) * 10, id="voltage_overflow"),
+])
+def test_non_finite_quantity_raises(make):
+    with pytest.raises(UnitError) as caught:
+        make()
+    print(caught.value)
 
 
 # Reject mixed kinds

@@ -5,8 +5,11 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
-from .emit import write_views
+from ..emit import write_views
 from .mos import FingeredMos
+
+# Module that the views name as their generator
+GENERATOR = "renlet.primitives.gallery"
 
 # Minimum length, an analog size and a long device, for each polarity
 SIZES = [("1", "0.15", 1, 2), ("2", "1", 4, 1), ("4", "4", 2, 1)]
@@ -26,7 +29,7 @@ def main(argv=None) -> int:
     gallery = cells()
     print(f"gallery: {len(gallery)} cells into {folder}")
     for desc in gallery:
-        paths = write_views(desc, folder)
+        paths = write_views(desc, folder, generator=GENERATOR)
         print(f"  {desc.name}: {', '.join(p.name for p in paths.values())}")
     return 0
 

@@ -4,10 +4,10 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from . import rules as R
-from .geometry import Layout, column
-from .kit import check_kit, device
-from .units import GridError, Length, UnitError, positive_length
+from .. import rules as R
+from ..geometry import Layout, column
+from ..kit import check_kit, device
+from ..units import GridError, Length, UnitError, format_um, positive_length
 
 # Drawn dimensions of the cell, in nm
 GATE_CLEARANCE = 65                     # licon to gate, above licon.11
@@ -24,6 +24,13 @@ MCON_PITCH_SPACE = R.CT_2
 HALF_CUT = R.CT_1 // 2
 STRIP_HALF = HALF_CUT + R.MET1_4        # met1 strip over a column of mcons
 PAD_ENCLOSURE = 115                     # met1 gate pad of 0.16 um2, above met1.6
+
+# Refuse more fingers than this to catch a mistyped count. The gallery's cells have four or fewer.
+MAX_FINGERS = 200
+
+# Refuse wider fingers. The strap feeds each gate from one end only, so a wider device is drawn
+# with more fingers, and a width in nanometres given as micrometres fails here.
+MAX_FINGER_W_NM = 100_000
 
 
 @dataclass(frozen=True)
@@ -48,12 +55,26 @@ class FingeredMos:
             raise UnitError(f"fingers must be a whole number, got {self.fingers!r}")
         if self.fingers < 1:
             raise GridError(f"fingers must be 1 or more, got {self.fingers}")
+        if self.fingers > MAX_FINGERS:
+            raise GridError(f"fingers must be {MAX_FINGERS} or fewer, got {self.fingers}, a bound that "
+                            "catches a mistyped count")
         if isinstance(self.contact_columns, bool) or not isinstance(self.contact_columns, int) or self.contact_columns < 1:
             raise GridError(f"contact columns must be a whole number of 1 or more, got {self.contact_columns!r}")
+
+        # Hold W and L inside the kit's rules and model bins
         if self.w.nm < dev.min_w_nm:
             raise GridError(f"finger width {self.w.nm} nm is below the {dev.min_w_nm} nm of {dev.name} (difftap.2)")
         if self.l.nm < dev.min_l_nm:
             raise GridError(f"gate length {self.l.nm} nm is below the {dev.min_l_nm} nm of {dev.name} (poly.1a)")
+        if self.w.nm > MAX_FINGER_W_NM:
+            raise GridError(f"finger width {self.w} is above {format_um(MAX_FINGER_W_NM)} um, the widest finger "
+                            "that the cell draws; draw a wider device with more fingers")
+        if self.w.nm > dev.max_w_nm:
+            raise GridError(f"finger width {self.w} is above {format_um(dev.max_w_nm)} um, "
+                            f"where the kit's model bins for {dev.name} end")
+        if self.l.nm > dev.max_l_nm:
+            raise GridError(f"gate length {self.l} is above {format_um(dev.max_l_nm)} um, "
+                            f"where the kit's model bins for {dev.name} end")
 
     @property
     def model(self) -> str:

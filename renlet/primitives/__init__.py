@@ -1,0 +1,5 @@
+# Layout primitives
+
+from .mos import MAX_FINGER_W_NM, MAX_FINGERS, FingeredMos
+
+__all__ = ["FingeredMos", "MAX_FINGERS", "MAX_FINGER_W_NM"]

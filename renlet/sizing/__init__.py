@@ -1,0 +1,5 @@
+# Band-pass sizing study
+
+from .targets import SizingError, Targets
+
+__all__ = ["SizingError", "Targets"]

@@ -1,0 +1,103 @@
+# Bias, mismatch and distortion arithmetic
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+from .network import Network, Transconductor
+from .targets import SizingError
+
+
+def _positive(**values):
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise SizingError(f"{name} must be a positive number, got {value!r}")
+
+
+def transconductor_current(gm: float, slope: float, thermal: float, linearisation: float) -> float:
+    """Total tail current of a linearised weak-inversion pair: Gm = I / (2 n UT L)."""
+    _positive(gm=gm, slope=slope, thermal=thermal, linearisation=linearisation)
+    return 2 * slope * thermal * linearisation * gm
+
+
+def follower_current(gm: float, slope: float, thermal: float) -> float:
+    """Tail current of a five-transistor follower whose input pair sits in weak inversion."""
+    _positive(gm=gm, slope=slope, thermal=thermal)
+    return 2 * slope * thermal * gm
+
+
+def linear_range(slope: float, thermal: float, linearisation: float) -> float:
+    """Input scale V_L of i = Gm V_L tanh(v / V_L), which is 2 n UT for a plain pair."""
+    _positive(slope=slope, thermal=thermal, linearisation=linearisation)
+    return 2 * slope * thermal * linearisation
+
+
+# gm of a tanh cell falls by 10 % where sech^2(v / V_L) = 0.9
+COMPRESSION_10 = math.acosh(1 / math.sqrt(0.9))
+
+
+def branch_error(area_um2: float, a_vt: float, slope: float, thermal: float, reference_area_um2: float | None = None) -> float:
+    """1 sigma current error of a weak-inversion mirror branch, its reference device counted."""
+    _positive(area_um2=area_um2, a_vt=a_vt, slope=slope, thermal=thermal)
+    reference_area_um2 = area_um2 if reference_area_um2 is None else reference_area_um2
+    _positive(reference_area_um2=reference_area_um2)
+    sigma = math.sqrt(a_vt**2 / area_um2 + a_vt**2 / reference_area_um2)
+    return sigma / (slope * thermal)
+
+
+def branch_area(error: float, a_vt: float, slope: float, thermal: float) -> float:
+    """Device area W L in um2 of a branch and its equal reference for a 1 sigma error."""
+    _positive(error=error, a_vt=a_vt, slope=slope, thermal=thermal)
+    return 2 * (a_vt / (error * slope * thermal)) ** 2
+
+
+def branch_correlation(area_um2: float, reference_area_um2: float) -> float:
+    """Correlation of two branches that share one reference device."""
+    _positive(area_um2=area_um2, reference_area_um2=reference_area_um2)
+    return (1 / reference_area_um2) / (1 / reference_area_um2 + 1 / area_um2)
+
+
+def corner_sigma(error: float, correlation: float, weights: tuple[float, ...]) -> float:
+    """1 sigma of a corner that goes as the product of branch currents raised to the given weights."""
+    if not weights or not -1 <= correlation <= 1:
+        raise SizingError("a corner needs one branch or more and a correlation within -1 to 1")
+    _positive(error=error)
+    own = sum(weight**2 for weight in weights)
+    cross = sum(weights) ** 2 - own
+    return error * math.sqrt(own + correlation * cross)
+
+
+@dataclass(frozen=True)
+class Distortion:
+    hd3: float
+    amplitude: dict[str, float]
+    own_hd3: dict[str, float]
+    share: dict[str, complex]
+
+
+def third_harmonic(network: Network, frequency: float, output_peak: float, scales: dict[str, float]) -> Distortion:
+    """HD3 at the output from each tanh transconductor's cubic term, to first order."""
+    if output_peak <= 0 or frequency <= 0:
+        raise SizingError("the output amplitude and the frequency must be larger than zero")
+    voltages = network.voltages(frequency)
+    gain = voltages[network.output]
+    drive = output_peak / abs(gain)
+    third = 0j
+    amplitude, own, share = {}, {}, {}
+    for element in network.elements:
+        if not isinstance(element, Transconductor) or element.name not in scales:
+            continue
+        scale = scales[element.name]
+        _positive(scale=scale)
+        across = (voltages[element.plus] - voltages[element.minus]) * drive
+        cubic = -element.gm / (3 * scale**2)
+        injected = cubic * across**3 / 4
+        out = network.current_transfer(3 * frequency, element.out, network.output) * injected
+        amplitude[element.name] = abs(across)
+        own[element.name] = abs(across) ** 2 / (12 * scale**2)
+        share[element.name] = out / output_peak
+        third += out
+    if not amplitude:
+        raise SizingError("no transconductor of the network was given a linear range")
+    return Distortion(abs(third) / output_peak, amplitude, own, share)

@@ -1,0 +1,143 @@
+# Band-pass networks and section placement
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+from .network import IDEAL_GM, SOURCE, Capacitor, Conductor, Network, Transconductor, corners
+from .targets import SizingError
+
+SQRT2 = math.sqrt(2.0)
+
+
+@dataclass(frozen=True)
+class Sections:
+    """Section frequencies and the cascade corners that they give."""
+
+    f_low_pass: float
+    f_high_pass: float
+    f_low: float
+    f_high: float
+    gain_mid_db: float
+
+
+def butterworth_cascade(f_low_pass: float, f_high_pass: float) -> Network:
+    """Unity-gain Butterworth sections with ideal followers and resistors of 1 MOhm."""
+    resistance = 1e6
+    c_low = 1 / (2 * math.pi * f_low_pass * resistance * SQRT2)
+    c_high = 1 / (2 * math.pi * f_high_pass * resistance * SQRT2)
+    return resistor_cascade(resistance, 2 * c_low, c_low, resistance, 2 * resistance, c_high, celsius=27.0)
+
+
+def resistor_cascade(r_low, c1_low, c2_low, r1_high, r2_high, c_high, celsius=27.0) -> Network:
+    """The thesis's resistor band-pass with ideal unity followers between and after the sections."""
+    net = Network(output="o2", celsius=celsius)
+    net.add(Conductor("R1L", SOURCE, "x1", 1 / r_low))
+    net.add(Conductor("R2L", "x1", "y1", 1 / r_low))
+    net.add(Capacitor("C1L", "x1", "o1", c1_low))
+    net.add(Capacitor("C2L", "y1", "0", c2_low))
+    net.add(Transconductor("F1", "y1", "o1", "o1", IDEAL_GM))
+    net.add(Capacitor("C1H", "o1", "x2", c_high))
+    net.add(Capacitor("C2H", "x2", "y2", c_high))
+    net.add(Conductor("R1H", "x2", "o2", 1 / r1_high))
+    net.add(Conductor("R2H", "y2", "0", 1 / r2_high))
+    net.add(Transconductor("F2", "y2", "o2", "o2", IDEAL_GM))
+    return net
+
+
+def place_sections(f_low: float, f_high: float, f_mid: float) -> Sections:
+    """Butterworth section frequencies whose cascade has its corners at f_low and f_high."""
+    if not 0 < f_low < f_mid < f_high:
+        raise SizingError(f"corners {f_low} Hz and {f_high} Hz must lie either side of {f_mid} Hz")
+    f_lp, f_hp = f_high, f_low
+    for _ in range(60):
+        found = corners(butterworth_cascade(f_lp, f_hp), f_mid)
+        f_lp *= f_high / found.f_high
+        f_hp *= f_low / found.f_low
+        if abs(found.f_high / f_high - 1) < 1e-9 and abs(found.f_low / f_low - 1) < 1e-9:
+            break
+    else:
+        raise SizingError("section placement did not converge in 60 steps")
+    found = corners(butterworth_cascade(f_lp, f_hp), f_mid)
+    return Sections(f_lp, f_hp, found.f_low, found.f_high, found.gain_mid_db)
+
+
+@dataclass(frozen=True)
+class Design:
+    """Capacitors, transconductances and followers of the gm-C band-pass."""
+
+    c1_low: float
+    c2_low: float
+    c_high: float
+    gm_low: float
+    gm1_high: float
+    gm2_high: float
+    gm_over_go: float
+    follower_gm: tuple[float, float, float]
+    follower_gain: float
+    wiring_c: float
+    load_c: float
+    load_r: float
+    excess: float = 0.0
+    follower_excess: float = 0.0
+    celsius: float = 27.0
+
+    def scaled(self, low: float = 1.0, high: float = 1.0, capacitors: float = 1.0, reference: float = 1.0) -> "Design":
+        """The same design with section gm, every MIM capacitor and every bias current scaled."""
+        return Design(
+            self.c1_low * capacitors, self.c2_low * capacitors, self.c_high * capacitors,
+            self.gm_low * low * reference, self.gm1_high * high * reference, self.gm2_high * high * reference,
+            self.gm_over_go, tuple(gm * reference for gm in self.follower_gm), self.follower_gain,
+            self.wiring_c, self.load_c, self.load_r, self.excess, self.follower_excess, self.celsius)
+
+
+def follower_loads(design_c1_low, design_c_high, wiring_c, load_c) -> tuple[float, float, float]:
+    """Capacitance on the output of each follower: low-pass, high-pass and output buffer."""
+    return (design_c1_low + design_c_high + wiring_c, wiring_c, load_c + wiring_c)
+
+
+def gm_c_cascade(design: Design, loaded: bool = True, buffered: bool = True) -> Network:
+    """The gm-C band-pass with output conductance, real followers and the rated load."""
+    d = design
+    go = (lambda gm: gm / d.gm_over_go) if math.isfinite(d.gm_over_go) else (lambda gm: 0.0)
+    f_low, f_high, f_out = d.follower_gm
+    net = Network(output="out" if buffered else "o2", celsius=d.celsius)
+
+    # Low-pass section
+    net.add(Transconductor("gm1L", SOURCE, "x1", "x1", d.gm_low, go(d.gm_low), d.excess))
+    net.add(Transconductor("gm2La", "x1", "y1", "y1", d.gm_low, go(d.gm_low), d.excess))
+    net.add(Transconductor("gm2Lb", "y1", "x1", "x1", d.gm_low, go(d.gm_low), d.excess))
+    net.add(Capacitor("C1L", "x1", "o1", d.c1_low))
+    net.add(Capacitor("C2L", "y1", "0", d.c2_low))
+    net.add(Transconductor("F1", "y1", "o1", "o1", f_low, f_low / d.follower_gain, d.follower_excess))
+    net.add(Capacitor("CwL", "o1", "0", d.wiring_c))
+
+    # High-pass section
+    net.add(Capacitor("C1H", "o1", "x2", d.c_high))
+    net.add(Capacitor("C2H", "x2", "y2", d.c_high))
+    net.add(Transconductor("gm1H", "o2", "x2", "x2", d.gm1_high, go(d.gm1_high), d.excess))
+    net.add(Transconductor("gm2H", "0", "y2", "y2", d.gm2_high, go(d.gm2_high), d.excess))
+    net.add(Transconductor("F2", "y2", "o2", "o2", f_high, f_high / d.follower_gain, d.follower_excess))
+    net.add(Capacitor("CwH", "o2", "0", d.wiring_c))
+
+    # Output buffer and rated load
+    if buffered:
+        net.add(Transconductor("F3", "o2", "out", "out", f_out, f_out / d.follower_gain, d.follower_excess))
+        net.add(Capacitor("Cw", "out", "0", d.wiring_c))
+        if loaded:
+            net.add(Capacitor("Cload", "out", "0", d.load_c))
+            net.add(Conductor("Rload", "out", "0", 1 / d.load_r, noisy=False))
+    return net
+
+
+def calibrate(design: Design, f_low: float, f_high: float, f_mid: float) -> tuple[Design, float, float]:
+    """Scale each section's gm until the full network has its corners at f_low and f_high."""
+    low, high = 1.0, 1.0
+    for _ in range(60):
+        found = corners(gm_c_cascade(design.scaled(low, high)), f_mid)
+        low *= f_high / found.f_high
+        high *= f_low / found.f_low
+        if abs(found.f_high / f_high - 1) < 1e-9 and abs(found.f_low / f_low - 1) < 1e-9:
+            return design.scaled(low, high), low, high
+    raise SizingError("gm calibration did not converge in 60 steps")

@@ -1,0 +1,382 @@
+# The sizing study, step by step
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import analysis, bandpass, budget, kitdata, probe, thesis
+from .network import corners, gain_db, thermal_voltage
+from .targets import SizingError, Targets
+
+TRANSCONDUCTORS = ("gm1L", "gm2La", "gm2Lb", "gm1H", "gm2H")
+FOLLOWERS = ("F1", "F2", "F3")
+LOAD_CASES = {"rated (20 pF and 10 MOhm)": (True, True), "unloaded": (False, False),
+              "20 pF alone": (True, False), "10 MOhm alone": (False, True)}
+
+# Noise of the first resistor estimate, before the capacitors were doubled
+FIRST_ESTIMATE_C = 4e-12
+
+
+@dataclass
+class Study:
+    targets: Targets
+    steps: dict = field(default_factory=dict)
+
+    def __getitem__(self, key):
+        return self.steps[key]
+
+
+def probe_devices(t: Targets, currents: dict[str, float]) -> list[probe.Device]:
+    """Current grids in octaves that hold every branch of the headroom budget with room for the signal."""
+    def grid(low, high):
+        start = low / 4
+        count = max(2, math.ceil(math.log2(high * 4 / start)) + 1)
+        return tuple(start * 2**i for i in range(count))
+
+    cells = grid(min(currents["cells"]), max(currents["cells"]))
+    followers = grid(min(currents["followers"]), max(currents["followers"]))
+    mirror = grid(t.reference_current, t.reference_current)
+    return [
+        probe.Device("input", "n", t.input_w, t.input_l, cells),
+        probe.Device("load", "p", t.load_w, t.load_l, cells),
+        probe.Device("follower_input", "n", t.follower_input_w, t.follower_input_l, followers),
+        probe.Device("follower_load", "p", t.follower_load_w, t.follower_load_l, followers),
+        probe.Device("mirror", "d", t.input_w, t.input_l, mirror),
+    ]
+
+
+def run(t: Targets, folder: Path, report=print, probes: dict | None = None) -> Study:
+    study = Study(t)
+    steps = study.steps
+    ut = thermal_voltage(t.temperature)
+
+    # Check the thesis's equations
+    report("== thesis equations")
+    checks = thesis.table_checks() + thesis.band_pass_checks()
+    for check in checks:
+        report(f"  ({check.equation}) {check.subject}: {'holds' if check.holds else 'does not hold'}")
+    failed = [check.equation for check in checks if not check.holds]
+    if failed:
+        raise SizingError(f"derived forms disagree with the thesis at {', '.join(failed)}")
+    steps["checks"] = checks
+    steps["unity"] = thesis.unity_gain_conditions()
+    report(f"  unity gain: low-pass C1/C2 = {steps['unity']['low_pass_c1_over_c2']}, "
+           f"high-pass R2/R1 = {steps['unity']['high_pass_r2_over_r1']} for Q = 0.7071")
+
+    # Rebuild the band-pass from f0 and Q
+    report("== band-pass from f0 and Q")
+    band = thesis.band_pass(t.f_low_spec, t.f_high_spec)
+    steps["band"] = band
+    report(f"  f0 = {band.f0:.1f} Hz, Q = {band.q:.4f}, (3.8) gives {band.f_low_rebuilt:.1f} Hz and {band.f_high_rebuilt:.1f} Hz")
+
+    # Compare the discrete prototype with its measurement
+    prototype = thesis.Prototype()
+    steps["prototype"] = prototype
+    report(f"  prototype: 1/(2 pi R1 C) = {prototype.f_high:.1f} Hz against {prototype.measured_high:.0f} Hz measured "
+           f"({prototype.f_high / prototype.measured_high - 1:+.1%}), 1/(2 pi R2 C) = {prototype.f_low:.1f} Hz against "
+           f"{prototype.measured_low:.0f} Hz ({prototype.f_low / prototype.measured_low - 1:+.1%})")
+
+    # Ideal sections at the specification's corners
+    ideal = corners(bandpass.butterworth_cascade(t.f_high_spec, t.f_low_spec), t.f_mid)
+    steps["ideal"] = ideal
+    report(f"  sections at exactly {t.f_low_spec:.0f} Hz and {t.f_high_spec:.0f} Hz: corners {ideal.f_low:.1f} Hz and "
+           f"{ideal.f_high:.1f} Hz, midband {ideal.gain_mid_db:.2f} dB")
+
+    # Read the MIM corners for the unit size
+    report("== MIM spread and corner windows")
+    mim = kitdata.mim_corners()
+    unit = {name: corner.unit(t.mim_unit_um) for name, corner in mim.items()}
+    cap_low, cap_high = unit["cap_low"] / unit["cap_nom"], unit["cap_high"] / unit["cap_nom"]
+    steps["mim"] = {"corners": mim, "unit": unit, "cap_low": cap_low, "cap_high": cap_high}
+    report(f"  {t.mim_unit_um:g} um unit: {unit['cap_nom'] * 1e15:.2f} fF nominal, cap_low {cap_low - 1:+.2%}, cap_high {cap_high - 1:+.2%}")
+
+    # Centre the corners under the stacked shares
+    spread = budget.Spread(cap_low, cap_high, t.share_reference, t.share_gm, t.share_mismatch)
+    windows = {"f_low": (t.f_low_min, t.f_low_max), "f_high": (t.f_high_min, t.f_high_max)}
+    centred = {name: budget.centre(name, *limits, spread) for name, limits in windows.items()}
+    edges = budget.stacked_edges(centred["f_low"].nominal, centred["f_high"].nominal, windows, spread)
+    steps.update(spread=spread, windows=windows, centred=centred, edges=edges)
+    for window in centred.values():
+        report(f"  {window.name}: nominal {window.nominal:.1f} Hz within {window.lowest_nominal:.1f} Hz to "
+               f"{window.highest_nominal:.1f} Hz, margin {window.margin:.2%} at each edge")
+    for edge in edges:
+        report(f"  {edge.name}: {edge.value:.1f} Hz against {edge.limit:.0f} Hz ({'inside' if edge.passes else 'OUTSIDE'})")
+    if not all(edge.passes for edge in edges):
+        raise SizingError("the stacked shares do not fit the corner windows")
+
+    # Place the sections
+    report("== sections, capacitors and transconductors")
+    sections = bandpass.place_sections(centred["f_low"].nominal, centred["f_high"].nominal, t.f_mid)
+    steps["sections"] = sections
+    report(f"  Butterworth sections: low-pass {sections.f_low_pass:.1f} Hz, high-pass {sections.f_high_pass:.1f} Hz")
+
+    # Build the capacitors from whole units
+    c2_low = t.lp_c2_units * unit["cap_nom"]
+    c1_low = 2 * c2_low
+    c_high = t.hp_c_units * unit["cap_nom"]
+    units = 3 * t.lp_c2_units + 2 * t.hp_c_units
+    steps["capacitors"] = {"c1_low": c1_low, "c2_low": c2_low, "c_high": c_high, "units": units}
+    report(f"  low-pass C1 = {c1_low * 1e12:.3f} pF ({2 * t.lp_c2_units} units), C2 = {c2_low * 1e12:.3f} pF "
+           f"({t.lp_c2_units} units); high-pass C1 = C2 = {c_high * 1e12:.3f} pF ({t.hp_c_units} units each); "
+           f"{units} units, {units * unit['cap_nom'] * 1e12:.1f} pF in all")
+
+    # Ideal transconductances of each section
+    gm_low = 2 * math.pi * sections.f_low_pass * math.sqrt(c1_low * c2_low)
+    gm1_high = 2 * math.pi * sections.f_high_pass * c_high * math.sqrt(2)
+    gm2_high = gm1_high / 2
+
+    # Size the followers for their gain-bandwidth
+    loads = bandpass.follower_loads(c1_low, c_high, t.wiring_c, t.load_c)
+    follower_gm = tuple(2 * math.pi * t.follower_gbw * load for load in loads)
+    steps["followers"] = {"loads": loads, "gm": follower_gm}
+
+    # Carry output conductance, followers and load into gm
+    kit_probe = probes
+    design = bandpass.Design(c1_low, c2_low, c_high, gm_low, gm1_high, gm2_high, t.gm_over_go, follower_gm,
+                             t.follower_gain, t.wiring_c, t.load_c, t.load_r, celsius=t.temperature)
+    calibrated, scale_low, scale_high = bandpass.calibrate(design, centred["f_low"].nominal, centred["f_high"].nominal, t.f_mid)
+    steps["ideal_gm"] = {"gm_low": gm_low, "gm1_high": gm1_high, "gm2_high": gm2_high}
+    steps["design"] = calibrated
+    steps["calibration"] = (scale_low, scale_high)
+    for name, gm in (("low-pass gm1 = gm2", calibrated.gm_low), ("high-pass gm1", calibrated.gm1_high), ("high-pass gm2", calibrated.gm2_high)):
+        report(f"  {name}: {gm * 1e9:.2f} nS, {1 / gm / 1e6:.2f} MOhm")
+    report(f"  gm/go = {t.gm_over_go:g} and the followers move gm by {scale_low - 1:+.2%} (low-pass) and {scale_high - 1:+.2%} (high-pass)")
+
+    # Gain and corners of the calibrated network
+    nominal = corners(bandpass.gm_c_cascade(calibrated), t.f_mid)
+    ideal_go = corners(bandpass.gm_c_cascade(_with_go(calibrated, math.inf)), t.f_mid)
+    steps["nominal"] = nominal
+    steps["without_go"] = ideal_go
+    report(f"  calibrated: midband {nominal.gain_mid_db:.3f} dB, corners {nominal.f_low:.2f} Hz and {nominal.f_high:.2f} Hz")
+    report(f"  same gm without output conductance: midband {ideal_go.gain_mid_db:.3f} dB, corners {ideal_go.f_low:.2f} Hz and {ideal_go.f_high:.2f} Hz")
+
+    # Attenuation at 10 kHz
+    network = bandpass.gm_c_cascade(calibrated)
+    attenuation = nominal.gain_mid_db - gain_db(network, 10e3)
+    above = [(nominal.gain_mid_db - gain_db(network, frequency), frequency) for frequency in np.geomspace(10e3, 100e3, 201)]
+    steps["att_10k"] = attenuation
+    steps["att_above"] = min(above)
+    report(f"  attenuation at 10 kHz: {attenuation:.1f} dB below midband, least from 10 kHz to 100 kHz "
+           f"{min(above)[0]:.1f} dB at {min(above)[1] / 1e3:.1f} kHz")
+
+    # Gain against the cells' own gain
+    sensitivity = {}
+    for ratio in (t.gm_over_go, 2 * t.gm_over_go, 4 * t.gm_over_go):
+        for gain in (t.follower_gain, 3 * t.follower_gain):
+            trial = _with_go(calibrated, ratio)
+            trial = bandpass.Design(**{**trial.__dict__, "follower_gain": gain})
+            sensitivity[(ratio, gain)] = corners(bandpass.gm_c_cascade(trial), t.f_mid).gain_mid_db
+    steps["sensitivity"] = sensitivity
+    report("  midband gain against gm/go and follower gain: " + ", ".join(
+        f"{ratio:g} and {gain:g}: {value:.2f} dB" for (ratio, gain), value in sensitivity.items()))
+
+    # Load cases on vout
+    cases = {}
+    for name, (capacitive, resistive) in LOAD_CASES.items():
+        net = bandpass.gm_c_cascade(_with_load(calibrated, capacitive, resistive))
+        cases[name] = corners(net, t.f_mid)
+        report(f"  vout {name}: midband {cases[name].gain_mid_db:.3f} dB, corners {cases[name].f_low:.2f} Hz and {cases[name].f_high:.2f} Hz")
+    steps["loads"] = cases
+
+    # Stacked corners in the full network
+    stacked = {}
+    for name, capacitors, factor in (("cap_high, shares low", cap_high, spread.down * cap_high),
+                                     ("cap_low, shares high", cap_low, spread.up * cap_low)):
+        found = corners(bandpass.gm_c_cascade(calibrated.scaled(capacitors=capacitors, reference=factor)), t.f_mid)
+        stacked[name] = found
+        report(f"  {name}: corners {found.f_low:.1f} Hz and {found.f_high:.1f} Hz, midband {found.gain_mid_db:.3f} dB")
+    steps["stacked"] = stacked
+
+    # Probe the kit for slope factors and the headroom
+    report("== kit probe")
+    n_guess = (1.0, 2.0)
+    cells = [analysis.transconductor_current(gm, n, ut, t.linearisation) / 2 for gm in
+             (calibrated.gm_low, calibrated.gm1_high, calibrated.gm2_high) for n in n_guess]
+    followers = [analysis.follower_current(gm, n, ut) / 2 for gm in calibrated.follower_gm for n in n_guess]
+    devices = probe_devices(t, {"cells": cells, "followers": followers})
+    if kit_probe is None:
+        kit_probe = probe.run(devices, folder / "probe", report=report)
+    steps["probe"] = kit_probe
+    typical = kit_probe["tt_27"]
+    n_cell = typical.slope_factor("input", t.vcm_estimate, min(cells) * 2)
+    n_follower = typical.slope_factor("follower_input", t.vcm_estimate, max(followers))
+    n_mirror = typical.diode_slope_factor("mirror", t.reference_current)
+    report(f"  slope factor at tt_27 and {t.vcm_estimate:.2f} V: input nfet {n_cell:.3f} (source raised), follower input {n_follower:.3f}, "
+           f"mirror nfet {n_mirror:.3f} (source at vss)")
+
+    # Bias currents at 27 C
+    report("== bias")
+    currents = {}
+    for name, gm in (("gm1L", calibrated.gm_low), ("gm2La", calibrated.gm_low), ("gm2Lb", calibrated.gm_low),
+                     ("gm1H", calibrated.gm1_high), ("gm2H", calibrated.gm2_high)):
+        currents[name] = analysis.transconductor_current(gm, n_cell, ut, t.linearisation)
+    for name, gm in zip(FOLLOWERS, calibrated.follower_gm):
+        currents[name] = analysis.follower_current(gm, n_follower, ut)
+    replicas = {f"replica {name}": currents[name] / 2 for name in TRANSCONDUCTORS}
+    total = sum(currents.values()) + sum(replicas.values()) + t.reference_current
+    steps["bias"] = {"currents": currents, "replicas": replicas, "total": total, "n_cell": n_cell,
+                     "n_follower": n_follower, "n_mirror": n_mirror, "thermal": ut}
+    for name, current in currents.items():
+        report(f"  {name}: {current * 1e9:.2f} nA ({current / t.reference_current:.3f} of the reference)")
+    report(f"  replicas {sum(replicas.values()) * 1e9:.1f} nA, reference {t.reference_current * 1e9:.1f} nA, "
+           f"total {total * 1e6:.3f} uA at 27 C")
+
+    # Mirror branches for the mismatch share
+    a_vt = kitdata.mismatch().nfet_vth_v_um
+    area = analysis.branch_area(t.mirror_error, a_vt, n_mirror, ut)
+    correlation = analysis.branch_correlation(area, area)
+    # The low-pass goes as gm1^(1/2) (gm2a gm2b)^(1/4) and the high-pass as (gm1 gm2)^(1/2)
+    sigma_high = analysis.corner_sigma(t.mirror_error, correlation, (0.5, 0.25, 0.25))
+    sigma_low = analysis.corner_sigma(t.mirror_error, correlation, (0.5, 0.5))
+    halves = t.mirror_error * math.sqrt(2 * (1 - correlation))
+    branches = len(TRANSCONDUCTORS) + 1
+    mirror_l = 20.0
+    mirror_w = math.ceil(area / mirror_l * 2) / 2
+    steps["mirror"] = {"a_vt": a_vt, "area": area, "correlation": correlation, "sigma_high": sigma_high,
+                       "sigma_low": sigma_low, "halves": halves, "branches": branches, "size": (mirror_w, mirror_l)}
+    report(f"  mirror branch for {t.mirror_error:.1%}: W L = {area:.0f} um2 per device, {branches} devices "
+           f"{branches * area:.0f} um2, correlation {correlation:.2f}")
+    report(f"  3 sigma from the branches: f_high {3 * sigma_high:.2%}, f_low {3 * sigma_low:.2%}, "
+           f"floating R2 halves {3 * halves:.2%}")
+
+    # Linearity and the THD target
+    report("== linearity, noise and dynamic range")
+    v_l = analysis.linear_range(n_cell, ut, t.linearisation)
+    plain = analysis.linear_range(n_cell, ut, 1.0)
+    scales = {name: v_l for name in TRANSCONDUCTORS}
+    distortion = analysis.third_harmonic(bandpass.gm_c_cascade(calibrated), t.f_mid, t.thd_swing_vpp / 2, scales)
+    full = analysis.third_harmonic(bandpass.gm_c_cascade(calibrated), t.f_mid, t.full_swing_vpp / 2, scales)
+    thd_target = t.thd_limit_db - 40 * math.log10(t.full_swing_vpp / t.thd_swing_vpp)
+    steps["linearity"] = {"v_l": v_l, "plain": plain, "v10": analysis.COMPRESSION_10 * v_l,
+                          "plain_v10": analysis.COMPRESSION_10 * plain, "distortion": distortion, "full": full,
+                          "thd_target": thd_target}
+    grounded = "gm2H"
+    suppression = 20 * math.log10(distortion.own_hd3[grounded] / abs(distortion.share[grounded]))
+    steps["linearity"]["suppression"] = suppression
+    report(f"  V_L = 2 n UT L = {v_l * 1e3:.1f} mV ({plain * 1e3:.1f} mV plain), 10 % gm compression at "
+           f"{analysis.COMPRESSION_10 * v_l * 1e3:.1f} mV ({analysis.COMPRESSION_10 * plain * 1e3:.1f} mV plain)")
+    for name in TRANSCONDUCTORS:
+        report(f"  {name}: {distortion.amplitude[name] * 1e3:.1f} mV peak across its inputs at {t.thd_swing_vpp * 1e3:.0f} mVpp, "
+               f"own HD3 {_db(distortion.own_hd3[name]):.1f} dB, at vout {_db(abs(distortion.share[name])):.1f} dB")
+    report(f"  filter HD3 {_db(distortion.hd3):.1f} dB at {t.thd_swing_vpp * 1e3:.0f} mVpp and {_db(full.hd3):.1f} dB at "
+           f"{t.full_swing_vpp * 1e3:.0f} mVpp, target {thd_target:.1f} dB at {t.thd_swing_vpp * 1e3:.0f} mVpp")
+
+    # Noise of the resistor cascade and of the gm-C cascade
+    low, high = t.noise_band
+    first = bandpass.resistor_cascade(*_resistors(calibrated, FIRST_ESTIMATE_C), celsius=t.temperature)
+    chosen = bandpass.resistor_cascade(*_resistors(calibrated, c2_low), celsius=t.temperature)
+    first_noise, _ = first.integrated_noise(low, high)
+    chosen_noise, _ = chosen.integrated_noise(low, high)
+    excess = 2 * n_cell * t.linearisation
+    noisy = _with_noise(calibrated, excess, 2 * n_follower)
+    noise, shares = bandpass.gm_c_cascade(noisy).integrated_noise(low, high)
+    swing_rms = t.full_swing_vpp / (2 * math.sqrt(2))
+    dr = 20 * math.log10(swing_rms / noise)
+    needed = 10 ** (t.dr_min_db / 20) * noise * 2 * math.sqrt(2)
+    steps["noise"] = {"first": first_noise, "resistor": chosen_noise, "gm_c": noise, "shares": shares,
+                      "excess": excess, "follower_excess": 2 * n_follower, "dr": dr, "needed_vpp": needed}
+    report(f"  resistor cascade: {first_noise * 1e6:.1f} uV at the first estimate (C2 = 4 pF), "
+           f"{chosen_noise * 1e6:.1f} uV at the chosen capacitors")
+    report(f"  gm-C cascade with excess 2 n L = {excess:.2f}: {noise * 1e6:.1f} uV rms from {low:g} Hz to {high:g} Hz")
+    report(f"  1 % THD at {t.full_swing_vpp * 1e3:.0f} mVpp gives {dr:.1f} dB; {t.dr_min_db:.0f} dB needs {needed * 1e3:.0f} mVpp")
+
+    # Bound vcm by the headroom at every corner
+    report("== vcm from the headroom")
+    steps["headroom"] = headroom(t, kit_probe, currents, distortion.amplitude, v_l)
+    room = steps["headroom"]
+    report(f"  vcm from {room['low']:.3f} V ({room['low_at']}) to {room['high']:.3f} V ({room['high_at']})")
+    if room["vcm"] is None:
+        report("  the headroom leaves no vcm window")
+    else:
+        report(f"  vcm = {room['vcm']:.2f} V")
+        if abs(room["vcm"] - t.vcm_estimate) > 0.02:
+            report(f"  the slope factors were taken at vcm_estimate = {t.vcm_estimate:.2f} V; rerun with --set vcm_estimate={room['vcm']:.2f}")
+
+    # Drift of gm under PTAT bias from the slope factor
+    drift = {}
+    for name, corner in kit_probe.items():
+        if room["vcm"] is None:
+            break
+        drift[name] = n_cell / corner.slope_factor("input", room["vcm"], min(cells) * 2 * probe.ptat(corner.celsius)) - 1
+    steps["drift"] = drift
+    if drift:
+        worst = max(drift, key=lambda name: abs(drift[name]))
+        report(f"  gm from 1/n under PTAT bias moves by at most {drift[worst]:+.2%} ({worst})")
+    return study
+
+
+def headroom(t: Targets, kit_probe, currents: dict[str, float], amplitudes: dict[str, float], v_l: float) -> dict:
+    """Bounds on vcm from every device that must stay saturated, at every probed corner."""
+    peak = t.full_swing_vpp / 2
+    lows, highs = [], []
+    for name, corner in kit_probe.items():
+        scale = probe.ptat(corner.celsius)
+        limit = t.saturation_v
+
+        # Split-tail cells: each side moves with the signal across the cell
+        for cell in TRANSCONDUCTORS:
+            side = currents[cell] / 2 * scale
+            swing = math.tanh(amplitudes[cell] * t.full_swing_vpp / t.thd_swing_vpp / v_l)
+            for current in (side * (1 - swing), side * (1 + swing)):
+                tail = corner.gate_for_source("input", limit, current) + peak
+                lows.append((tail, f"{cell} tail at {name}"))
+                highs.append((_upper(corner, "input", "load", current, limit) - peak, f"{cell} input at {name}"))
+
+        # Followers: one tail under the pair
+        for follower in FOLLOWERS:
+            side = currents[follower] / 2 * scale
+            lows.append((corner.gate_for_source("follower_input", limit, side) + peak, f"{follower} tail at {name}"))
+            highs.append((_upper(corner, "follower_input", "follower_load", side, limit) - peak, f"{follower} input at {name}"))
+    if not lows or not highs:
+        raise SizingError("the headroom budget has no corner to judge")
+    low, low_at = max(lows)
+    high, high_at = min(highs)
+    vcm = round((low + high) / 2, 2) if high > low else None
+    per_corner = {}
+    for name in kit_probe:
+        corner_lows = [value for value, where in lows if where.endswith(f" at {name}")]
+        corner_highs = [value for value, where in highs if where.endswith(f" at {name}")]
+        per_corner[name] = (max(corner_lows), min(corner_highs))
+    return {"low": low, "low_at": low_at, "high": high, "high_at": high_at, "vcm": vcm, "peak": peak,
+            "corners": per_corner}
+
+
+def _upper(corner, input_device, load_device, current, limit) -> float:
+    """Highest gate voltage that keeps the diode-side input saturated under its pfet load."""
+    drain = corner.vdd - corner.diode_voltage(load_device, current)
+    source = drain - limit
+    return corner.gate_for_source(input_device, source, current)
+
+
+def _with_go(design, ratio):
+    return bandpass.Design(design.c1_low, design.c2_low, design.c_high, design.gm_low, design.gm1_high, design.gm2_high,
+                           ratio, design.follower_gm, design.follower_gain, design.wiring_c, design.load_c, design.load_r,
+                           design.excess, design.follower_excess, design.celsius)
+
+
+def _with_load(design, capacitive, resistive):
+    return bandpass.Design(design.c1_low, design.c2_low, design.c_high, design.gm_low, design.gm1_high, design.gm2_high,
+                           design.gm_over_go, design.follower_gm, design.follower_gain, design.wiring_c,
+                           design.load_c if capacitive else 1e-18, design.load_r if resistive else 1e18,
+                           design.excess, design.follower_excess, design.celsius)
+
+
+def _with_noise(design, excess, follower_excess):
+    return bandpass.Design(design.c1_low, design.c2_low, design.c_high, design.gm_low, design.gm1_high, design.gm2_high,
+                           design.gm_over_go, design.follower_gm, design.follower_gain, design.wiring_c, design.load_c,
+                           design.load_r, excess, follower_excess, design.celsius)
+
+
+def _resistors(design, c2_low):
+    """Resistor cascade with the design's section frequencies at a given low-pass C2."""
+    scale = c2_low / design.c2_low
+    return (1 / (design.gm_low * scale), 2 * c2_low, c2_low, 1 / (design.gm1_high * scale),
+            1 / (design.gm2_high * scale), design.c_high * scale)
+
+
+def _db(ratio: float) -> float:
+    return 20 * math.log10(ratio)

@@ -1,0 +1,139 @@
+# Sizing targets and parameters
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, fields, replace
+
+
+# Targets in dB that may be zero or negative
+SIGNED = ("gain_min_db", "gain_max_db", "thd_limit_db")
+
+
+class SizingError(ValueError):
+    """A sizing target or parameter that the study cannot use."""
+
+
+@dataclass(frozen=True)
+class Targets:
+    """Every input of the sizing study, in SI units unless the name says otherwise."""
+
+    # Specification windows of the band-pass
+    f_low_spec: float = 200.0
+    f_high_spec: float = 1200.0
+    f_low_min: float = 160.0
+    f_low_max: float = 240.0
+    f_high_min: float = 960.0
+    f_high_max: float = 1440.0
+    gain_min_db: float = -1.5
+    gain_max_db: float = 1.0
+    f_mid: float = 489.9
+    dr_min_db: float = 50.0
+    thd_limit_db: float = -40.0
+    noise_band: tuple[float, float] = (100.0, 2000.0)
+
+    # Shares of the corner budget, multiplied
+    share_reference: float = 0.02
+    share_gm: float = 0.01
+    share_mismatch: float = 0.025
+
+    # MIM unit and capacitors, as unit counts
+    mim_unit_um: float = 10.0
+    lp_c2_units: int = 39
+    hp_c_units: int = 78
+
+    # Transconductor
+    linearisation: float = 3.5
+    gm_over_go: float = 100.0
+
+    # Followers, loads and wiring
+    follower_gbw: float = 30e3
+    follower_gain: float = 100.0
+    follower_slope: float = 1.5
+    wiring_c: float = 1e-12
+    load_c: float = 20e-12
+    load_r: float = 10e6
+
+    # Output swing
+    thd_swing_vpp: float = 0.2
+    full_swing_vpp: float = 0.29
+
+    # Bias
+    reference_current: float = 10e-9
+    mirror_error: float = 0.006
+    temperature: float = 27.0
+
+    # Devices of the headroom probe
+    input_w: float = 10.0
+    input_l: float = 2.0
+    load_w: float = 20.0
+    load_l: float = 2.0
+    follower_input_w: float = 20.0
+    follower_input_l: float = 1.0
+    follower_load_w: float = 20.0
+    follower_load_l: float = 1.0
+    saturation_v: float = 0.1
+    vcm_estimate: float = 0.87
+
+    def __post_init__(self):
+        for item in fields(self):
+            value = getattr(self, item.name)
+            values = value if isinstance(value, tuple) else (value,)
+            for number in values:
+                if isinstance(number, bool) or not isinstance(number, (int, float)):
+                    raise SizingError(f"{item.name} must be a number, got {number!r}")
+                if not math.isfinite(number):
+                    raise SizingError(f"{item.name} must be finite, got {number!r}")
+                if number <= 0 and item.name not in SIGNED:
+                    raise SizingError(f"{item.name} must be larger than zero, got {number!r}")
+        for name in ("lp_c2_units", "hp_c_units"):
+            if not isinstance(getattr(self, name), int):
+                raise SizingError(f"{name} must be a whole number of MIM units")
+        if self.gain_min_db >= self.gain_max_db:
+            raise SizingError(f"gain window {self.gain_min_db} dB to {self.gain_max_db} dB must run upwards")
+        if self.thd_limit_db >= 0:
+            raise SizingError(f"THD limit {self.thd_limit_db} dB must lie below 0 dB")
+        if self.f_low_spec >= self.f_high_spec:
+            raise SizingError(f"f_low_spec {self.f_low_spec} Hz must lie below f_high_spec {self.f_high_spec} Hz")
+        if not self.f_low_min < self.f_low_spec < self.f_low_max < self.f_high_min < self.f_high_spec < self.f_high_max:
+            raise SizingError("the corner windows must hold their targets and must not overlap")
+        if len(self.noise_band) != 2 or not self.noise_band[0] < self.noise_band[1]:
+            raise SizingError(f"noise band {self.noise_band} must run upwards")
+        if self.mim_unit_um < 10.0:
+            raise SizingError(f"MIM unit {self.mim_unit_um} um is below the 10 um that the corner budget assumes")
+        if self.linearisation < 1.0:
+            raise SizingError(f"linearisation factor {self.linearisation} must be 1 or more")
+        if self.thd_swing_vpp >= self.full_swing_vpp:
+            raise SizingError("the THD swing must lie below the 1 % THD swing")
+        if not -50.0 <= self.temperature <= 150.0:
+            raise SizingError(f"temperature {self.temperature} C is outside the kit's range")
+        for name in ("share_reference", "share_gm", "share_mismatch", "mirror_error"):
+            if getattr(self, name) >= 0.5:
+                raise SizingError(f"{name} {getattr(self, name)} must be a fraction below 0.5")
+
+    def changed(self, **changes) -> "Targets":
+        names = {item.name for item in fields(self)}
+        unknown = sorted(set(changes) - names)
+        if unknown:
+            raise SizingError(f"unknown target: {', '.join(unknown)}")
+        return replace(self, **changes)
+
+
+def parse_setting(text: str, base: Targets) -> dict:
+    """One NAME=VALUE override from the command line, typed like the default."""
+    if "=" not in text:
+        raise SizingError(f"a setting must read NAME=VALUE, got {text!r}")
+    name, value = (part.strip() for part in text.split("=", 1))
+    if not hasattr(base, name):
+        raise SizingError(f"unknown target: {name}")
+    default = getattr(base, name)
+    try:
+        if isinstance(default, tuple):
+            parsed = tuple(float(part) for part in value.split(","))
+        elif isinstance(default, int):
+            parsed = int(value)
+        else:
+            parsed = float(value)
+    except ValueError:
+        raise SizingError(f"{name}: {value!r} is not a number") from None
+    return {name: parsed}
