@@ -1,58 +1,27 @@
 # Kit multiplier check in ngspice
 
-import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from ngspice_run import kit_library, read_values, run_deck
 
 from renlet.kit import device
 
-LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 CORNER = "tt"
 
 
 def parse_ratio(output: str) -> float:
     """The value of the one 'ratio = ...' line that the deck echoes."""
-    found = re.findall(r"^ratio = (\S+)\s*$", output, re.M)
-    if len(found) != 1:
-        raise ValueError(f"expected one 'ratio =' line in the ngspice output, found {len(found)}")
-    try:
-        ratio = float(found[0])
-    except ValueError:
-        raise ValueError(f"ratio {found[0]!r} is not a number") from None
-    if not math.isfinite(ratio):
-        raise ValueError(f"ratio {found[0]!r} is not finite")
-    return ratio
+    return read_values(output, ("ratio",))["ratio"]
 
 
 def kit_models() -> Path:
-    """The kit's combined model library, failing the test when the kit or ngspice is missing."""
-    root = os.environ.get("PDK_ROOT", "")
-    if not root:
-        pytest.fail("PDK_ROOT is not set, so the sky130 models cannot be found")
-    library = Path(root) / LIBRARY
-    if not library.is_file():
-        pytest.fail(f"kit model library {library} does not exist")
+    """The kit's combined model library, which must hold the corner."""
+    library = kit_library()
     if not re.search(rf"^\.lib {CORNER}\s*$", library.read_text(), re.M):
         pytest.fail(f"{library} has no '.lib {CORNER}' corner")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     return library
-
-
-def run_deck(folder: Path, text: str) -> str:
-    deck = folder / "multiplier.sp"
-    deck.write_text(text)
-    env = {**os.environ, "OMP_NUM_THREADS": "1"}
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                            capture_output=True, text=True, timeout=600)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, f"ngspice exited with {result.returncode}:\n{output}"
-    return output
 
 
 # Compare m fingers with one finger of the same size
@@ -78,7 +47,7 @@ echo "ratio = $&ratio"
 .end
 """
     print(f"simulating {model} W={w} L={l} m={m}")
-    ratio = parse_ratio(run_deck(tmp_path, deck))
+    ratio = parse_ratio(run_deck(tmp_path, "multiplier.sp", deck))
     print(f"{name}: ratio = {ratio}, expected {m}")
     assert abs(ratio / m - 1) < 1e-3
 

@@ -1,77 +1,28 @@
 # Sizing model against ngspice
 
 import math
-import os
 import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+from ngspice_run import kit_library, read_values, run_deck
 
 from renlet.sizing import analysis, bandpass, kitdata, network
 
 CASES = Path(__file__).parent / "cases"
-LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
-RUN_LIMIT_S = 300
 F_MID = 489.9
 TRANSCONDUCTORS = ("gm1L", "gm2La", "gm2Lb", "gm1H", "gm2H")
 
 
-def read_values(output: str, names) -> dict[str, float]:
-    """The value of the one 'NAME = VALUE' line of each name in the ngspice output."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"^\s*{re.escape(name)}\s*=[ \t]*(.*?)\s*$", output, re.M)
-        if len(found) != 1:
-            raise ValueError(f"expected one '{name} =' line in the ngspice output, found {len(found)}")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise ValueError(f"{name} = {found[0]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{name} = {found[0]!r} is not finite")
-        values[name] = value
-    return values
-
-
-def kit_library() -> Path:
-    root = os.environ.get("PDK_ROOT", "")
-    if not root:
-        pytest.fail("PDK_ROOT is not set, so the sky130 models cannot be found")
-    library = Path(root) / LIBRARY
-    if not library.is_file():
-        pytest.fail(f"kit model library {library} does not exist")
-    return library
-
-
 def run_case(folder: Path, case: str, params: dict[str, float], library: tuple[Path, str] | None = None) -> str:
-    """Run a case deck under a wrapper that sets its parameters, and return the ngspice output."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # Write the wrapper deck
+    """Run a case deck under a wrapper that sets its parameters."""
     lines = [f"* {case} at the test's values"]
     if library is not None:
         lines.append(f".lib {library[0]} {library[1]}")
     lines += [f".param {name} = {float(value)!r}" for name, value in params.items()]
     lines += [f".include {CASES / case}", ".end", ""]
-    (folder / "run.sp").write_text("\n".join(lines))
-
-    # Run ngspice on one thread
-    env = {**os.environ, "OMP_NUM_THREADS": "1"}
-    try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True,
-                                text=True, timeout=RUN_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"{case}: ngspice did not finish within {RUN_LIMIT_S} s")
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(output)
-    if result.returncode != 0:
-        pytest.fail(f"{case}: ngspice exited with {result.returncode}:\n{output}")
-    return output
+    return run_deck(folder, "run.sp", "\n".join(lines))
 
 
 def cascade_values(net: network.Network) -> dict[str, float]:

@@ -17,14 +17,19 @@ GLOBAL_FILE = "models_global.spice"
 CORNER_FACTOR = 1.0
 
 
-def kit_folder(root: str | None = None) -> Path:
-    root = root if root is not None else os.environ.get("PDK_ROOT", "")
+def kit_path(part: str) -> Path:
+    """A path under PDK_ROOT that must exist."""
+    root = os.environ.get("PDK_ROOT", "")
     if not root:
-        raise SizingError("PDK_ROOT is not set, so the kit's parameter files cannot be read")
-    folder = Path(root) / CONTINUOUS
-    if not folder.is_dir():
-        raise SizingError(f"kit folder {folder} does not exist")
-    return folder
+        raise SizingError("PDK_ROOT is not set, so the kit's files cannot be found")
+    path = Path(root) / part
+    if not path.exists():
+        raise SizingError(f"kit path {path} does not exist")
+    return path
+
+
+def kit_folder() -> Path:
+    return kit_path(CONTINUOUS)
 
 
 def _param(text: str, name: str, source: str) -> float:

@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import kitdata
 from .targets import SizingError
 
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -140,16 +141,6 @@ def deck(devices: list[Device], process: str, celsius: float, vdd: float, librar
     return "\n".join(lines) + "\n"
 
 
-def kit_library() -> Path:
-    root = os.environ.get("PDK_ROOT", "")
-    if not root:
-        raise SizingError("PDK_ROOT is not set, so the kit's models cannot be found")
-    library = Path(root) / LIBRARY
-    if not library.is_file():
-        raise SizingError(f"kit model library {library} does not exist")
-    return library
-
-
 def parse(output: str, sweep_text: str, devices: list[Device], corner, vdd: float) -> CornerProbe:
     name, process, celsius, _ = corner
     diodes, sources, currents = {}, {}, {}
@@ -209,7 +200,7 @@ def run_corner(devices: list[Device], corner, folder: Path) -> CornerProbe:
         raise SizingError("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sweep.txt").unlink(missing_ok=True)
-    (folder / "probe.sp").write_text(deck(devices, process, celsius, vdd, kit_library()))
+    (folder / "probe.sp").write_text(deck(devices, process, celsius, vdd, kitdata.kit_path(LIBRARY)))
     env = {**os.environ, "OMP_NUM_THREADS": "1"}
     try:
         result = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=folder, env=env, capture_output=True,

@@ -151,7 +151,7 @@ def markdown(study: Study, settings: list[str]) -> str:
             f"The network with output conductance, real followers and the rated load has {nominal.gain_mid_db:.2f} dB, "
             f"against a limit of {t.gain_min_db:g} dB. With the same gm and no output conductance it would have "
             f"{without.gain_mid_db:.2f} dB and corners at {without.f_low:.1f} Hz and {without.f_high:.1f} Hz, so "
-            f"gm/go = {t.gm_over_go:g} costs {nominal.gain_mid_db - without.gain_mid_db:.2f} dB and the calibration of gm "
+            f"gm/go = {t.gm_over_go:g} costs {without.gain_mid_db - nominal.gain_mid_db:.2f} dB and the calibration of gm "
             f"absorbs its corner shift.", "",
             f"At the stacked corners the gain falls to {min(found.gain_mid_db for found in s['stacked'].values()):.2f} dB, "
             f"which leaves little room. The gain rises with the cells' own gain (at the same gm, so the corners move a little):", ""]

@@ -83,10 +83,10 @@ signoff/primitives.toml includes signoff/primitives.limits.toml, the locked limi
 
 `.ci/run` installs make from Debian's packages, checks that the tools above are on the machine, and runs `make test` and then `make signoff`, which builds every view from source first. It fails when a sign-off ends in FAIL or ERROR, and it passes with an empty HOME.
 
-The times below come from `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone of main at step 1 of the plan, with the locked limits beside it, on an 8-core machine on 2026-12-25. Most of the time goes to apt-get and to installing the venv, and `make signoff` itself takes about 5 s.
+The times below come from `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone of main at step 2 of the plan (the sizing study), with the locked limits beside it, on an 8-core machine on 2026-12-25. The unit tests take most of it, because the sizing study's probe runs 15 ngspice decks and tests/test_sizing_spice.py runs six more. `make signoff` itself takes about 5 s.
 
 | Run | Wall time |
 |---|---|
-| `.ci/run`, 8 cores | 38 s |
-| `.ci/run` under `taskset -c 0,1` | 39 s |
-| `make views` | 0.2 s |
+| `.ci/run`, 8 cores | 53 s |
+| `.ci/run` under `taskset -c 0,1` | 2 min 7 s |
+| `make test` under `taskset -c 0,1` | 96 s |

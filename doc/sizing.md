@@ -99,7 +99,7 @@ The followers are sized for the sum of the capacitors on their outputs, which ov
 
 ## Midband gain and the vout load
 
-The ideal Butterworth cascade at the nominal corners has -0.27 dB at 489.9 Hz. The network with output conductance, real followers and the rated load has -1.27 dB, against a limit of -1.5 dB. With the same gm and no output conductance it would have -0.91 dB and corners at 192.0 Hz and 1147.8 Hz, so gm/go = 100 costs -0.36 dB and the calibration of gm absorbs its corner shift.
+The ideal Butterworth cascade at the nominal corners has -0.27 dB at 489.9 Hz. The network with output conductance, real followers and the rated load has -1.27 dB, against a limit of -1.5 dB. With the same gm and no output conductance it would have -0.91 dB and corners at 192.0 Hz and 1147.8 Hz, so gm/go = 100 costs 0.36 dB and the calibration of gm absorbs its corner shift.
 
 At the stacked corners the gain falls to -1.37 dB, which leaves little room. The gain rises with the cells' own gain (at the same gm, so the corners move a little):
 
