@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from renlet.sizing import analysis, bandpass, budget, kitdata, probe, report, study, thesis
+from renlet.sizing import analysis, budget, kitdata, probe, report, study, thesis
 from renlet.sizing.__main__ import main
-from renlet.sizing.network import IDEAL_GM, BOLTZMANN, Capacitor, Conductor, Network, Transconductor, corners
+from renlet.sizing.network import BOLTZMANN, IDEAL_GM, Capacitor, Conductor, Network, Transconductor
 from renlet.sizing.targets import SizingError, Targets, parse_setting
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -306,8 +306,8 @@ def test_vcm_window():
 @pytest.mark.parametrize("order", [0, 1], ids=["slow_first", "slow_last"])
 def test_vcm_window_takes_the_worst_corner(order):
     # The second corner raises the tails' bound to 0.751 V and, at 1.62 V, lowers the inputs' bound to 1.169 V
-    corners_ = [synthetic("a", 0.40, 1.8), synthetic("b", 0.45, 1.62)]
-    room = window_of(corners_ if order == 0 else corners_[::-1])
+    probes = [synthetic("a", 0.40, 1.8), synthetic("b", 0.45, 1.62)]
+    room = window_of(probes if order == 0 else probes[::-1])
     assert room["low"] == pytest.approx(0.751, abs=1e-6)
     assert room["high"] == pytest.approx(1.169, abs=1e-6)
     assert room["low_at"].endswith("at b") and room["high_at"].endswith("at b")

@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from .network import IDEAL_GM, SOURCE, Capacitor, Conductor, Network, Transconductor, corners
 from .targets import SizingError
@@ -85,11 +85,10 @@ class Design:
 
     def scaled(self, low: float = 1.0, high: float = 1.0, capacitors: float = 1.0, reference: float = 1.0) -> "Design":
         """The same design with section gm, every MIM capacitor and every bias current scaled."""
-        return Design(
-            self.c1_low * capacitors, self.c2_low * capacitors, self.c_high * capacitors,
-            self.gm_low * low * reference, self.gm1_high * high * reference, self.gm2_high * high * reference,
-            self.gm_over_go, tuple(gm * reference for gm in self.follower_gm), self.follower_gain,
-            self.wiring_c, self.load_c, self.load_r, self.excess, self.follower_excess, self.celsius)
+        return replace(
+            self, c1_low=self.c1_low * capacitors, c2_low=self.c2_low * capacitors, c_high=self.c_high * capacitors,
+            gm_low=self.gm_low * low * reference, gm1_high=self.gm1_high * high * reference,
+            gm2_high=self.gm2_high * high * reference, follower_gm=tuple(gm * reference for gm in self.follower_gm))
 
 
 def follower_loads(design_c1_low, design_c_high, wiring_c, load_c) -> tuple[float, float, float]:
@@ -97,12 +96,12 @@ def follower_loads(design_c1_low, design_c_high, wiring_c, load_c) -> tuple[floa
     return (design_c1_low + design_c_high + wiring_c, wiring_c, load_c + wiring_c)
 
 
-def gm_c_cascade(design: Design, loaded: bool = True, buffered: bool = True) -> Network:
-    """The gm-C band-pass with output conductance, real followers and the rated load."""
+def gm_c_cascade(design: Design) -> Network:
+    """The gm-C band-pass with output conductance, real followers and its load, where load_c is 0 or load_r infinite for none."""
     d = design
     go = (lambda gm: gm / d.gm_over_go) if math.isfinite(d.gm_over_go) else (lambda gm: 0.0)
     f_low, f_high, f_out = d.follower_gm
-    net = Network(output="out" if buffered else "o2", celsius=d.celsius)
+    net = Network(output="out", celsius=d.celsius)
 
     # Low-pass section
     net.add(Transconductor("gm1L", SOURCE, "x1", "x1", d.gm_low, go(d.gm_low), d.excess))
@@ -121,13 +120,13 @@ def gm_c_cascade(design: Design, loaded: bool = True, buffered: bool = True) -> 
     net.add(Transconductor("F2", "y2", "o2", "o2", f_high, f_high / d.follower_gain, d.follower_excess))
     net.add(Capacitor("CwH", "o2", "0", d.wiring_c))
 
-    # Output buffer and rated load
-    if buffered:
-        net.add(Transconductor("F3", "o2", "out", "out", f_out, f_out / d.follower_gain, d.follower_excess))
-        net.add(Capacitor("Cw", "out", "0", d.wiring_c))
-        if loaded:
-            net.add(Capacitor("Cload", "out", "0", d.load_c))
-            net.add(Conductor("Rload", "out", "0", 1 / d.load_r, noisy=False))
+    # Output buffer and its load
+    net.add(Transconductor("F3", "o2", "out", "out", f_out, f_out / d.follower_gain, d.follower_excess))
+    net.add(Capacitor("Cw", "out", "0", d.wiring_c))
+    if d.load_c > 0:
+        net.add(Capacitor("Cload", "out", "0", d.load_c))
+    if math.isfinite(d.load_r):
+        net.add(Conductor("Rload", "out", "0", 1 / d.load_r, noisy=False))
     return net
 
 

@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kitdata
+from .network import thermal_voltage
 from .targets import SizingError
 
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -92,7 +93,7 @@ class CornerProbe:
         step = np.diff(volts) / np.diff(np.log(grid))
         centres = np.sqrt(grid[1:] * grid[:-1])
         slope = float(np.interp(math.log(current), np.log(centres), step))
-        return slope / (8.617333262e-5 * (self.celsius + 273.15))
+        return slope / thermal_voltage(self.celsius)
 
     def slope_factor(self, device: str, gate: float, current: float) -> float:
         """n of a source-follower nfet, from dVs/dVg = 1/n in weak inversion."""

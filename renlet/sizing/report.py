@@ -4,7 +4,7 @@ from __future__ import annotations
 
 import math
 
-from .study import FOLLOWERS, LOAD_CASES, TRANSCONDUCTORS, Study
+from .study import FOLLOWERS, TRANSCONDUCTORS, Study
 
 GENERATOR = "python -m renlet.sizing"
 
@@ -94,7 +94,7 @@ def markdown(study: Study, settings: list[str]) -> str:
     ])
 
     # Corner windows
-    mim, spread = s["mim"], s["spread"]
+    mim = s["mim"]
     out += ["## Corner windows", "",
             f"Both corners move as 1/C with the kit's MIM corners and as gm with everything else. A {t.mim_unit_um:g} um "
             f"unit of cap_mim_m3_1 is {mim['unit']['cap_nom'] * 1e15:.2f} fF at nominal, "

@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -49,7 +49,7 @@ def probe_devices(t: Targets, currents: dict[str, float]) -> list[probe.Device]:
     ]
 
 
-def run(t: Targets, folder: Path, report=print, probes: dict | None = None) -> Study:
+def run(t: Targets, folder: Path, report=print) -> Study:
     study = Study(t)
     steps = study.steps
     ut = thermal_voltage(t.temperature)
@@ -135,7 +135,6 @@ def run(t: Targets, folder: Path, report=print, probes: dict | None = None) -> S
     steps["followers"] = {"loads": loads, "gm": follower_gm}
 
     # Carry output conductance, followers and load into gm
-    kit_probe = probes
     design = bandpass.Design(c1_low, c2_low, c_high, gm_low, gm1_high, gm2_high, t.gm_over_go, follower_gm,
                              t.follower_gain, t.wiring_c, t.load_c, t.load_r, celsius=t.temperature)
     calibrated, scale_low, scale_high = bandpass.calibrate(design, centred["f_low"].nominal, centred["f_high"].nominal, t.f_mid)
@@ -148,7 +147,7 @@ def run(t: Targets, folder: Path, report=print, probes: dict | None = None) -> S
 
     # Gain and corners of the calibrated network
     nominal = corners(bandpass.gm_c_cascade(calibrated), t.f_mid)
-    ideal_go = corners(bandpass.gm_c_cascade(_with_go(calibrated, math.inf)), t.f_mid)
+    ideal_go = corners(bandpass.gm_c_cascade(replace(calibrated, gm_over_go=math.inf)), t.f_mid)
     steps["nominal"] = nominal
     steps["without_go"] = ideal_go
     report(f"  calibrated: midband {nominal.gain_mid_db:.3f} dB, corners {nominal.f_low:.2f} Hz and {nominal.f_high:.2f} Hz")
@@ -167,8 +166,7 @@ def run(t: Targets, folder: Path, report=print, probes: dict | None = None) -> S
     sensitivity = {}
     for ratio in (t.gm_over_go, 2 * t.gm_over_go, 4 * t.gm_over_go):
         for gain in (t.follower_gain, 3 * t.follower_gain):
-            trial = _with_go(calibrated, ratio)
-            trial = bandpass.Design(**{**trial.__dict__, "follower_gain": gain})
+            trial = replace(calibrated, gm_over_go=ratio, follower_gain=gain)
             sensitivity[(ratio, gain)] = corners(bandpass.gm_c_cascade(trial), t.f_mid).gain_mid_db
     steps["sensitivity"] = sensitivity
     report("  midband gain against gm/go and follower gain: " + ", ".join(
@@ -177,7 +175,8 @@ def run(t: Targets, folder: Path, report=print, probes: dict | None = None) -> S
     # Load cases on vout
     cases = {}
     for name, (capacitive, resistive) in LOAD_CASES.items():
-        net = bandpass.gm_c_cascade(_with_load(calibrated, capacitive, resistive))
+        net = bandpass.gm_c_cascade(replace(calibrated, load_c=t.load_c if capacitive else 0.0,
+                                            load_r=t.load_r if resistive else math.inf))
         cases[name] = corners(net, t.f_mid)
         report(f"  vout {name}: midband {cases[name].gain_mid_db:.3f} dB, corners {cases[name].f_low:.2f} Hz and {cases[name].f_high:.2f} Hz")
     steps["loads"] = cases
@@ -198,8 +197,7 @@ def run(t: Targets, folder: Path, report=print, probes: dict | None = None) -> S
              (calibrated.gm_low, calibrated.gm1_high, calibrated.gm2_high) for n in n_guess]
     followers = [analysis.follower_current(gm, n, ut) / 2 for gm in calibrated.follower_gm for n in n_guess]
     devices = probe_devices(t, {"cells": cells, "followers": followers})
-    if kit_probe is None:
-        kit_probe = probe.run(devices, folder / "probe", report=report)
+    kit_probe = probe.run(devices, folder / "probe", report=report)
     steps["probe"] = kit_probe
     typical = kit_probe["tt_27"]
     n_cell = typical.slope_factor("input", t.vcm_estimate, min(cells) * 2)
@@ -272,7 +270,7 @@ def run(t: Targets, folder: Path, report=print, probes: dict | None = None) -> S
     first_noise, _ = first.integrated_noise(low, high)
     chosen_noise, _ = chosen.integrated_noise(low, high)
     excess = 2 * n_cell * t.linearisation
-    noisy = _with_noise(calibrated, excess, 2 * n_follower)
+    noisy = replace(calibrated, excess=excess, follower_excess=2 * n_follower)
     noise, shares = bandpass.gm_c_cascade(noisy).integrated_noise(low, high)
     swing_rms = t.full_swing_vpp / (2 * math.sqrt(2))
     dr = 20 * math.log10(swing_rms / noise)
@@ -312,10 +310,11 @@ def run(t: Targets, folder: Path, report=print, probes: dict | None = None) -> S
 def headroom(t: Targets, kit_probe, currents: dict[str, float], amplitudes: dict[str, float], v_l: float) -> dict:
     """Bounds on vcm from every device that must stay saturated, at every probed corner."""
     peak = t.full_swing_vpp / 2
-    lows, highs = [], []
+    lows, highs, per_corner = [], [], {}
     for name, corner in kit_probe.items():
         scale = probe.ptat(corner.celsius)
         limit = t.saturation_v
+        first = len(lows), len(highs)
 
         # Split-tail cells: each side moves with the signal across the cell
         for cell in TRANSCONDUCTORS:
@@ -331,16 +330,12 @@ def headroom(t: Targets, kit_probe, currents: dict[str, float], amplitudes: dict
             side = currents[follower] / 2 * scale
             lows.append((corner.gate_for_source("follower_input", limit, side) + peak, f"{follower} tail at {name}"))
             highs.append((_upper(corner, "follower_input", "follower_load", side, limit) - peak, f"{follower} input at {name}"))
+        per_corner[name] = (max(value for value, _ in lows[first[0]:]), min(value for value, _ in highs[first[1]:]))
     if not lows or not highs:
         raise SizingError("the headroom budget has no corner to judge")
     low, low_at = max(lows)
     high, high_at = min(highs)
     vcm = round((low + high) / 2, 2) if high > low else None
-    per_corner = {}
-    for name in kit_probe:
-        corner_lows = [value for value, where in lows if where.endswith(f" at {name}")]
-        corner_highs = [value for value, where in highs if where.endswith(f" at {name}")]
-        per_corner[name] = (max(corner_lows), min(corner_highs))
     return {"low": low, "low_at": low_at, "high": high, "high_at": high_at, "vcm": vcm, "peak": peak,
             "corners": per_corner}
 
@@ -350,25 +345,6 @@ def _upper(corner, input_device, load_device, current, limit) -> float:
     drain = corner.vdd - corner.diode_voltage(load_device, current)
     source = drain - limit
     return corner.gate_for_source(input_device, source, current)
-
-
-def _with_go(design, ratio):
-    return bandpass.Design(design.c1_low, design.c2_low, design.c_high, design.gm_low, design.gm1_high, design.gm2_high,
-                           ratio, design.follower_gm, design.follower_gain, design.wiring_c, design.load_c, design.load_r,
-                           design.excess, design.follower_excess, design.celsius)
-
-
-def _with_load(design, capacitive, resistive):
-    return bandpass.Design(design.c1_low, design.c2_low, design.c_high, design.gm_low, design.gm1_high, design.gm2_high,
-                           design.gm_over_go, design.follower_gm, design.follower_gain, design.wiring_c,
-                           design.load_c if capacitive else 1e-18, design.load_r if resistive else 1e18,
-                           design.excess, design.follower_excess, design.celsius)
-
-
-def _with_noise(design, excess, follower_excess):
-    return bandpass.Design(design.c1_low, design.c2_low, design.c_high, design.gm_low, design.gm1_high, design.gm2_high,
-                           design.gm_over_go, design.follower_gm, design.follower_gain, design.wiring_c, design.load_c,
-                           design.load_r, excess, follower_excess, design.celsius)
 
 
 def _resistors(design, c2_low):
