@@ -5,9 +5,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all env test views sizing signoff clean
+.PHONY: all env test views check-layout sizing signoff clean
 
-all: env views signoff
+all: env views check-layout signoff
 
 env: $(VENV)/.done
 
@@ -23,6 +23,9 @@ test: env
 views: env
 	rm -rf build/primitives
 	$(PY) -m renlet.primitives.gallery build/primitives
+
+check-layout: env
+	$(PY) -m renlet.checks build/primitives/layout_checks.json
 
 sizing: env
 	$(PY) -m renlet.sizing

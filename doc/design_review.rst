@@ -61,7 +61,7 @@ Each finding of the design review of the architecture has one row here, from the
      - A floorplan change opens a guard ring or shifts one pair unit, and DRC, LVS and every row still pass, because mismatch samples hold no layout gradient and the ``[[fault]]`` entries only show that the checks reject a patched copy.
      - high
      - ``.ci/run`` builds every view and runs ``make check-layout`` on every unpatched cell that declares a ring or a centroid before ``make signoff``, and it fails when any check fails.
-     - The ring check (step 3) and the centroid check (step 4), run by ``.ci/run`` on every shipped cell. Open, held by the pending row renlet:check_layout_in_ci.
+     - ``.ci/run`` runs ``make check-layout`` after ``make views``, and the ring check in it holds every shipped cell that declares a ring (step 3, tests in ``tests/test_ring_check.py`` and ``tests/test_ring_mirror.py``). The fault delete_guard_ring_segment shows that it rejects an open ring. The centroid check (step 4) is open, held by the pending row renlet:check_layout_in_ci.
    * - S2, the corner budget left nothing for the reference current
      - Stacking cap_high, gm 4 % low and mismatch 3 % low put the upper corner at 961.5 Hz against 960 Hz, and a reference only 2 % low takes it to 942 Hz with every bench green, because every bench feeds an exact PTAT current.
      - high

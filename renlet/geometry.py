@@ -44,11 +44,26 @@ class Pin:
         return ((x0 + x1) // 2, (y0 + y1) // 2)
 
 
+@dataclass(frozen=True)
+class RingMark:
+    """A guard ring that the layout checks must find closed around its gates."""
+
+    kind: str
+    net: str
+    box: tuple[int, int, int, int]
+    gates: int
+
+    def moved(self, dx: int, dy: int) -> "RingMark":
+        x0, y0, x1, y1 = self.box
+        return RingMark(self.kind, self.net, (x0 + dx, y0 + dy, x1 + dx, y1 + dy), self.gates)
+
+
 @dataclass
 class Layout:
     name: str
     rects: list[Rect] = field(default_factory=list)
     pins: list[Pin] = field(default_factory=list)
+    rings: list[RingMark] = field(default_factory=list)
 
     def add(self, layer: str, x0: int, y0: int, x1: int, y1: int, net: str | None = None) -> Rect:
         rect = Rect(layer, x0, y0, x1, y1, net)
@@ -68,13 +83,18 @@ class Layout:
             max(r.y1 for r in self.rects),
         )
 
+    def place(self, other: "Layout", dx: int = 0, dy: int = 0, *, pins: bool = True):
+        """Copy another layout's shapes and rings into this one, moved by dx and dy."""
+        self.rects += [r.moved(dx, dy) for r in other.rects]
+        self.rings += [m.moved(dx, dy) for m in other.rings]
+        if pins:
+            self.pins += [p.moved(dx, dy) for p in other.pins]
+
     def at_origin(self) -> "Layout":
         x0, y0, _, _ = self.bbox()
-        return Layout(
-            self.name,
-            [r.moved(-x0, -y0) for r in self.rects],
-            [p.moved(-x0, -y0) for p in self.pins],
-        )
+        cell = Layout(self.name)
+        cell.place(self, -x0, -y0)
+        return cell
 
 
 def column(lo: int, hi: int, size: int, space: int) -> list[int]:

@@ -50,5 +50,16 @@ MET1_4 = 30          # met1 enclosure of mcon
 MET1_5 = 60          # met1 enclosure of mcon, one pair of sides
 MET1_6 = 83000       # met1 area, nm2
 
+VIA_1A = 150         # via size
+VIA_2 = 170          # via spacing
+VIA_4A = 55          # met1 enclosure of via
+VIA_5A = 85          # met1 enclosure of via, one pair of sides
+
+MET2_1 = 140         # met2 width
+MET2_2 = 140         # met2 spacing
+MET2_4 = 55          # met2 enclosure of via
+MET2_5 = 85          # met2 enclosure of via, one pair of sides
+MET2_6 = 67600       # met2 area, nm2
+
 LU_2 = 15000         # n+ diff to p+ tap distance
 LU_3 = 15000         # p+ diff to n+ tap distance

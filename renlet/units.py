@@ -86,6 +86,11 @@ def format_um(nm: int) -> str:
     return text or "0"
 
 
+def name_tag(length: Length) -> str:
+    """A length as it appears in a cell name (0.15 um as 0p15)."""
+    return length.spice().replace(".", "p")
+
+
 def positive_length(name: str, value) -> Length:
     """A width or length that must be on the grid and larger than zero."""
     length = Length.from_um(value, name)

@@ -8,6 +8,7 @@ import pytest
 
 from renlet import emit
 from renlet.geometry import Layout, Rect
+from renlet.kit import LABELS, LAYERS
 from renlet.primitives import gallery
 from renlet.primitives.mos import FingeredMos
 
@@ -32,7 +33,7 @@ def lef_pins(text: str) -> dict[str, tuple[list[str], set[tuple[int, ...]]]]:
 
 # Read the GDS back with KLayout
 @pytest.mark.parametrize("desc", GALLERY, ids=lambda desc: desc.name)
-def test_gds_labels_on_met1(tmp_path, desc):
+def test_gds_labels_on_metal(tmp_path, desc):
     path = tmp_path / f"{desc.name}.gds"
     emit.write_gds(desc.layout(), path)
     layout = kdb.Layout()
@@ -40,13 +41,15 @@ def test_gds_labels_on_met1(tmp_path, desc):
     top = layout.top_cell()
     assert top.name == desc.name
 
-    labels = [shape.text for shape in top.shapes(layout.layer(68, 5)).each() if shape.is_text()]
-    metal = [shape.polygon for shape in top.shapes(layout.layer(68, 20)).each() if shape.polygon]
-    print(f"{desc.name}: labels {[label.string for label in labels]}, {len(metal)} met1 shapes")
-    assert sorted(label.string for label in labels) == sorted(desc.ports)
-    for label in labels:
+    labels, metal = [], {}
+    for layer in {pin.layer for pin in desc.layout().pins}:
+        labels += [(layer, shape.text) for shape in top.shapes(layout.layer(*LABELS[layer])).each() if shape.is_text()]
+        metal[layer] = [shape.polygon for shape in top.shapes(layout.layer(*LAYERS[layer])).each() if shape.polygon]
+    print(f"{desc.name}: labels {[(layer, label.string) for layer, label in labels]}")
+    assert sorted(label.string for _, label in labels) == sorted(desc.ports)
+    for layer, label in labels:
         point = kdb.Point(label.x, label.y)
-        assert any(polygon.inside(point) for polygon in metal), f"label {label.string} at {point} is off met1"
+        assert any(polygon.inside(point) for polygon in metal[layer]), f"label {label.string} at {point} is off {layer}"
 
 
 # Parse the LEF text
@@ -62,9 +65,10 @@ def test_lef_size_and_pins(desc):
     print(f"{desc.name}: SIZE {size.group(1)} BY {size.group(2)}, pins {list(pins)}")
     assert sorted(pins) == sorted(desc.ports)
     for port, (layers, rects) in pins.items():
-        assert layers == ["met1"]
-        drawn = {(r.x0, r.y0, r.x1, r.y1) for r in cell.rects if r.layer == "met1" and r.net == port}
-        assert rects == drawn, f"PIN {port} rectangles differ from the drawn met1 of that net"
+        layer = next(pin.layer for pin in cell.pins if pin.net == port)
+        assert layers == [layer]
+        drawn = {(r.x0, r.y0, r.x1, r.y1) for r in cell.rects if r.layer == layer and r.net == port}
+        assert rects == drawn, f"PIN {port} rectangles differ from the drawn {layer} of that net"
 
 
 # Refuse garbled input

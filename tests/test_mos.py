@@ -10,6 +10,8 @@ from renlet.units import GridError, UnitError
 
 PORTS = ("d", "g", "s", "b")
 GALLERY = gallery.cells()
+TRANSISTORS = [desc for desc in GALLERY if isinstance(desc, FingeredMos)]
+BARE = [desc for desc in TRANSISTORS if not desc.ring]
 GENERATOR = gallery.GENERATOR
 NAN = float("nan")
 INF = float("inf")
@@ -77,7 +79,7 @@ def test_good_description_writes_three_views(tmp_path, args):
 
 
 # Check the SPICE view
-@pytest.mark.parametrize("desc", GALLERY, ids=lambda desc: desc.name)
+@pytest.mark.parametrize("desc", TRANSISTORS, ids=lambda desc: desc.name)
 def test_spice_is_one_kit_device(desc):
     lines = emit.spice(desc, generator=GENERATOR).splitlines()
     assert lines[0].startswith("*") and GENERATOR in lines[0]
@@ -101,6 +103,8 @@ def test_gallery_names():
     assert sorted(names) == sorted([
         "nfet_w1_l0p15_f1_c2", "nfet_w2_l1_f4", "nfet_w4_l4_f2",
         "pfet_w1_l0p15_f1_c2", "pfet_w2_l1_f4", "pfet_w4_l4_f2",
+        "nfet_w2_l1_f4_ring", "pfet_w2_l1_f4_ring",
+        "nfet_mirror_1to4_w2_l2", "pfet_mirror_2to3_w2_l2",
     ])
 
 
@@ -111,7 +115,7 @@ def only(cell, layer):
     return shapes[0]
 
 
-@pytest.mark.parametrize("desc", GALLERY, ids=lambda desc: desc.name)
+@pytest.mark.parametrize("desc", BARE, ids=lambda desc: desc.name)
 def test_layout_geometry(desc):
     cell = desc.layout()
     print(f"{desc.name}: {len(cell.rects)} shapes, bbox {cell.bbox()}")

@@ -7,7 +7,8 @@ from dataclasses import dataclass
 from .. import rules as R
 from ..geometry import Layout, column
 from ..kit import check_kit, device
-from ..units import GridError, Length, UnitError, format_um, positive_length
+from ..units import GridError, Length, UnitError, format_um, name_tag, positive_length
+from .ring import wrap
 
 # Drawn dimensions of the cell, in nm
 GATE_CLEARANCE = 65                     # licon to gate, above licon.11
@@ -42,6 +43,7 @@ class FingeredMos:
     l: Length
     fingers: int
     contact_columns: int = 1
+    ring: bool = False
     kit: str = "sky130"
 
     ports = ("d", "g", "s", "b")
@@ -60,6 +62,8 @@ class FingeredMos:
                             "catches a mistyped count")
         if isinstance(self.contact_columns, bool) or not isinstance(self.contact_columns, int) or self.contact_columns < 1:
             raise GridError(f"contact columns must be a whole number of 1 or more, got {self.contact_columns!r}")
+        if not isinstance(self.ring, bool):
+            raise UnitError(f"ring must be True or False, got {self.ring!r}")
 
         # Hold W and L inside the kit's rules and model bins
         if self.w.nm < dev.min_w_nm:
@@ -83,19 +87,26 @@ class FingeredMos:
     @property
     def name(self) -> str:
         kind = self.device.split("_")[0]
-        name = f"{kind}_w{_tag(self.w)}_l{_tag(self.l)}_f{self.fingers}"
-        return name if self.contact_columns == 1 else f"{name}_c{self.contact_columns}"
+        name = f"{kind}_w{name_tag(self.w)}_l{name_tag(self.l)}_f{self.fingers}"
+        if self.contact_columns > 1:
+            name += f"_c{self.contact_columns}"
+        return name + "_ring" if self.ring else name
 
     @property
     def sd_width(self) -> int:
-        """Width of one contacted source or drain region."""
-        cuts = self.contact_columns
-        return cuts * R.LICON_1 + (cuts - 1) * R.LICON_2 + 2 * GATE_CLEARANCE
+        return region_width(self.contact_columns)
 
     def spice_lines(self) -> list[str]:
         return [f"XM1 d g s b {self.model} W={self.w.spice()} L={self.l.spice()} m={self.fingers}"]
 
     def layout(self) -> Layout:
+        core = self._core()
+        if not self.ring:
+            return core
+        kind = "ntap" if device(self.device).polarity == "p" else "ptap"
+        return wrap(core, self.name, kind, "b", self.fingers)
+
+    def _core(self) -> Layout:
         w, l, n = self.w.nm, self.l.nm, self.fingers
         pmos = device(self.device).polarity == "p"
         cell = Layout(self.name)
@@ -129,21 +140,8 @@ class FingeredMos:
         centres = {"s": [], "d": []}
         for region in range(n + 1):
             net = "s" if region % 2 == 0 else "d"
-            x0 = region * pitch
-            centre = x0 + sd_width // 2
+            centre, bottom, top = contact_region(cell, region * pitch, w, self.contact_columns, net)
             centres[net].append(centre)
-            cuts = column(R.LICON_5C, w - R.LICON_5C, R.LICON_1, R.LICON_2)
-            li_y0, li_y1 = cuts[0] - R.LI_5, cuts[-1] + R.LICON_1 + R.LI_5
-            cut_xs = [x0 + GATE_CLEARANCE + k * (R.LICON_1 + R.LICON_2) for k in range(self.contact_columns)]
-            for x in cut_xs:
-                for y in cuts:
-                    cell.add("licon1", x, y, x + R.LICON_1, y + R.LICON_1, net)
-            cell.add("li1", cut_xs[0], li_y0, cut_xs[-1] + R.LICON_1, li_y1, net)
-            vias = column(li_y0, li_y1, R.CT_1, MCON_PITCH_SPACE)
-            for y in vias:
-                cell.add("mcon", centre - HALF_CUT, y, centre + HALF_CUT, y + R.CT_1, net)
-            top = vias[-1] + R.CT_1 + R.MET1_5
-            bottom = vias[0] - R.MET1_5
             if net == "s":
                 cell.add("met1", centre - STRIP_HALF, SOURCE_BUS_Y1, centre + STRIP_HALF, top, net)
             else:
@@ -180,6 +178,23 @@ class FingeredMos:
         return cell.at_origin()
 
 
-def _tag(length: Length) -> str:
-    text = length.spice()
-    return text.replace(".", "p")
+def region_width(columns: int) -> int:
+    """Width of one contacted source or drain region."""
+    return columns * R.LICON_1 + (columns - 1) * R.LICON_2 + 2 * GATE_CLEARANCE
+
+
+def contact_region(cell: Layout, x0: int, w: int, columns: int, net: str) -> tuple[int, int, int]:
+    """Contact one source or drain region up to met1, and return its centre and the met1 strip's reach."""
+    centre = x0 + region_width(columns) // 2
+    cuts = column(R.LICON_5C, w - R.LICON_5C, R.LICON_1, R.LICON_2)
+    li_y0, li_y1 = cuts[0] - R.LI_5, cuts[-1] + R.LICON_1 + R.LI_5
+    cut_xs = [x0 + GATE_CLEARANCE + k * (R.LICON_1 + R.LICON_2) for k in range(columns)]
+    for x in cut_xs:
+        for y in cuts:
+            cell.add("licon1", x, y, x + R.LICON_1, y + R.LICON_1, net)
+    cell.add("li1", cut_xs[0], li_y0, cut_xs[-1] + R.LICON_1, li_y1, net)
+    vias = column(li_y0, li_y1, R.CT_1, MCON_PITCH_SPACE)
+    for y in vias:
+        cell.add("mcon", centre - HALF_CUT, y, centre + HALF_CUT, y + R.CT_1, net)
+    return centre, vias[0] - R.MET1_5, vias[-1] + R.CT_1 + R.MET1_5
+

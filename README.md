@@ -2,7 +2,7 @@
 
 Renlet is a Python library of typed layout primitives for the SKY130 1.8 V devices nfet_01v8, pfet_01v8 and cap_mim_m3_1. One typed description of a cell gives its SPICE subcircuit, its GDS layout (drawn with gdstk) and its LEF abstract. The first product block is `emg_bandpass`, a gm-C band-pass from 200 Hz to 1200 Hz for surface EMG in a prosthesis, described in [emg_bandpass](doc/emg_bandpass.md). It is not built yet.
 
-What exists today is the foundation: typed units, the sky130 layer map and design rules, the three emitters, the fingered transistor with its gallery, and the band-pass sizing study, whose report is [Band-pass sizing](doc/sizing.md).
+What exists today is the foundation: typed units, the sky130 layer map and design rules, the three emitters, the fingered transistor, the guard ring and the ratioed mirror with their gallery, the ring closure check, and the band-pass sizing study, whose report is [Band-pass sizing](doc/sizing.md).
 
 ## Set-up
 
@@ -10,10 +10,10 @@ You need two commands.
 
 | Command | What it does |
 |---|---|
-| `make` | makes the Python environment in .venv, builds every view and signs off every configuration |
+| `make` | makes the Python environment in .venv, builds every view, runs the layout checks and signs off every configuration |
 | `make test` | makes the environment and runs the unit tests, the sizing study's among them |
 
-`make views` writes build/primitives/CELL.gds, .lef and .spice for every gallery cell, and `make signoff` runs `signoff run` on each configuration and prints signoff/pending.
+`make views` writes build/primitives/CELL.gds, .lef and .spice for every gallery cell, with build/primitives/layout_checks.json, which declares each cell's guard rings. `make check-layout` runs the layout checks on the cells that the manifest declares, and `make signoff` runs `signoff run` on each configuration and prints signoff/pending.
 
 The environment is a venv made from python3 (3.11), with gdstk, numpy, sympy, klayout and pytest from PyPI. matplotlib, which the plan also names, is left out until a plot needs it.
 
@@ -69,19 +69,52 @@ A description that breaks a rule raises an error when it is made, so no file is 
 
 Electrical quantities (Voltage, Current and the others in renlet.units) refuse nan and infinity with UnitError.
 
+## The guard ring
+
+`GuardRing(kind, inner_w, inner_h, width=0.41, net="b")` is a closed ring of tap around an inner box, either a p+ tap in the substrate (kind "ptap") or an n+ tap in an n-well (kind "ntap"), with one port for its net. li1 and met1 run along its whole centre line, and licon and mcon cuts are placed at their rules' pitch, clear of the corner squares so that cuts on two sides keep their spacing. An ntap ring puts itself and everything inside it into one n-well. The width must be 0.41 um or more (one contact row inside licon.7) and a multiple of 10 nm.
+
+`FingeredMos(..., ring=True)` places the transistor inside a ring of its body's kind, 0.6 um clear of the cell, and ties the ring to the body pin b with a met1 bar. The cell's name gains the suffix _ring. A bare ring is DRC clean alone, but it holds no device, and signoff's LVS refuses a schematic without one, so the gallery shows both ring kinds around transistors.
+
+## The ratioed mirror
+
+`Mirror(device, w, l, ratio, contact_columns=1)` is a current mirror of nfet_01v8 or pfet_01v8 units. A unit is two fingers of width w and length l around its own drain, so every unit sees the same diffusion and the same neighbours. The first count of the ratio is the diode-connected input and each further count is an output, so (1, 4) has one output of four units and (2, 3) one of three. Units are placed in one row, interdigitated and symmetric about the centre wherever the counts allow (1:4 as B B A B B, 2:3 as B A B A B), with a dummy finger at each end whose gate, source and drain are on the rail. The row sits in a guard ring on the rail.
+
+| Port | Layer | Net |
+|---|---|---|
+| in | met2 | the input drains and the gate strap |
+| out, or out1 and on for more outputs | met2 | the output drains |
+| rail | met1 | sources, dummies and the guard ring (vss for an nfet mirror, vdd for a pfet mirror) |
+
+The drains reach their met2 buses through met1 strips and one via each, and the gate strap is contacted under every input drain strip. At most 64 units are drawn, a bound that catches a mistyped ratio.
+
+## Layout checks
+
+Magic's extraction cannot see a missing guard ring, so `python -m renlet.checks MANIFEST` proves every declared ring on the GDS with KLayout's Python module. The ring's tap of its kind is merged, and the polygon whose bounding box is the declared outer box must have exactly one hole that holds exactly the declared number of gates (poly over diff), with no gate across the ring. The check fails on a missing or unreadable manifest or GDS, a missing layer, a cell that declares no ring, an open ring and a wrong gate count. The cells without a declaration are printed as not checked. The check reads the tap only, so it proves neither the li1 and met1 over the ring nor its tie to the net, which LVS holds.
+
+## Sign-off of the gallery
+
+signoff/primitives.toml includes signoff/primitives.limits.toml, the locked limits of the primitives.
+
+| Cell | Kind | Size | Ring |
+|---|---|---|---|
+| nfet_w2_l1_f4_ring | nfet_01v8, 4 fingers | W 2 um, L 1 um | ptap on b |
+| pfet_w2_l1_f4_ring | pfet_01v8, 4 fingers | W 2 um, L 1 um | ntap on b |
+| nfet_mirror_1to4_w2_l2 | nfet_01v8 mirror 1:4, run at 100 nA | units of 2 x 2 um / 2 um | ptap on rail |
+| pfet_mirror_2to3_w2_l2 | pfet_01v8 mirror 2:3, run at 1 uA | units of 2 x 2 um / 2 um | ntap on rail |
+
+The testbench benches/primitives/fet.sp measures fet.id_ratio, the drain current of each extracted transistor (the ringed ones too) over that of a kit device line of the same W, L and fingers in the same deck, at 0.9 V gate and drain, over the 11 corners. benches/primitives/mirror.sp measures mirror.ratio_err_pct, the signed error of each mirror's output current against its ratio, with the input at its design current and the output held at the input's voltage by a unity VCVS through a 0 V ammeter. The mirrors are extracted with parasitics = "rc", so that wiring resistance counts. tests/test_ring_mirror.py runs the bench's method on kit devices with the drawn ratios (0 %) and with one output finger more and one fewer (+12.5 % and -12.5 % for 1:4, +16.7 % and -16.7 % for 2:3).
+
+The [[fault]] delete_guard_ring_segment applies tests/faults/delete_guard_ring_segment.patch, which leaves the right-hand segment out of every ring, rebuilds the views and expects `make check-layout` to fail with "is open". The pair and MIM rows of the limits are open until those primitives exist.
+
 ## The sizing study
 
 `make sizing` runs `python -m renlet.sizing`, which carries the thesis's Sallen-Key equations to the gm-C band-pass: section frequencies, MIM unit counts, transconductances, bias currents, the PTAT reference, vcm, the corner budget, linearity, noise and dynamic range. It prints each step as it runs and writes [Band-pass sizing](doc/sizing.md), which also tells you how to change a target. The MIM spread comes from the kit's parameter files, and vcm and the slope factors come from an ngspice probe of the kit's devices at the eleven corners and the four 1.62 V crossings, one ngspice run per corner in build/sizing/probe. The run takes about 15 s on 8 cores.
 
 tests/test_sizing.py holds each figure against a hand calculation, and tests/test_sizing_spice.py holds the cascade's corners, its noise, its HD3 and the MIM spread against ngspice runs of the decks in tests/cases. tests/test_sizing.py::test_report_is_current runs the study and fails while doc/sizing.md differs from what it writes.
 
-## Sign-off of the gallery
-
-signoff/primitives.toml includes signoff/primitives.limits.toml, the locked limits of the primitives. The testbench benches/primitives/fet.sp measures fet.id_ratio, the drain current of each extracted cell over that of a kit device line of the same W, L and fingers in the same deck, at 0.9 V gate and drain, over the 11 corners. The mirror, pair and MIM rows of the same file are open until those primitives exist.
-
 ## CI
 
-`.ci/run` installs make from Debian's packages, checks that the tools above are on the machine, and runs `make test` and then `make signoff`, which builds every view from source first. It fails when a sign-off ends in FAIL or ERROR, and it passes with an empty HOME.
+`.ci/run` installs make from Debian's packages, checks that the tools above are on the machine, and runs `make test`, `make views`, `make check-layout` on the unpatched cells and then `make signoff`. It fails when a layout check fails or a sign-off ends in FAIL or ERROR, and it passes with an empty HOME.
 
 The times below come from `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone of main at step 2 of the plan (the sizing study), with the locked limits beside it, on an 8-core machine on 2026-12-25. The unit tests take most of it, because the sizing study's probe runs 15 ngspice decks and tests/test_sizing_spice.py runs six more. `make signoff` itself takes about 5 s.
 
