@@ -104,6 +104,8 @@ signoff/primitives.toml includes signoff/primitives.limits.toml, the locked limi
 
 The testbench benches/primitives/fet.sp measures fet.id_ratio, the drain current of each extracted transistor (the ringed ones too) over that of a kit device line of the same W, L and fingers in the same deck, at 0.9 V gate and drain, over the 11 corners. benches/primitives/mirror.sp measures mirror.ratio_err_pct, the signed error of each mirror's output current against its ratio, with the input at its design current and the output held at the input's voltage by a unity VCVS through a 0 V ammeter. The mirrors are extracted with parasitics = "rc", so that wiring resistance counts. tests/test_ring_mirror.py runs the bench's method on kit devices with the drawn ratios (0 %) and with one output finger more and one fewer (+12.5 % and -12.5 % for 1:4, +16.7 % and -16.7 % for 2:3).
 
+In `signoff run signoff/primitives.toml` on 2026-12-25 at step 3 of the plan, the worst mirror.ratio_err_pct over the 11 corners was +0.019 % (the pfet 2:3 at ff_0), and the nfet 1:4 stayed under +0.001 %. The same bench through `signoff sim --at vdd=1.62` at ss_0, sf_0, fs_0 and ff_70 gave at most +0.019 %. The error is wiring resistance alone, because the output is held at the input's voltage and the schematic is exact, so it says nothing of mismatch or of output conductance at another drain voltage. The cap and res crossings were not run, because the bench is a DC operating point and the cells hold no passive device.
+
 The [[fault]] delete_guard_ring_segment applies tests/faults/delete_guard_ring_segment.patch, which leaves the right-hand segment out of every ring, rebuilds the views and expects `make check-layout` to fail with "is open". The pair and MIM rows of the limits are open until those primitives exist.
 
 ## The sizing study
@@ -118,7 +120,9 @@ tests/test_sizing.py holds each figure against a hand calculation, and tests/tes
 
 The times below come from `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone of main at step 2 of the plan (the sizing study), with the locked limits beside it, on an 8-core machine on 2026-12-25. The unit tests take most of it, because the sizing study's probe runs 15 ngspice decks and tests/test_sizing_spice.py runs six more. `make signoff` itself takes about 5 s.
 
-| Run | Wall time |
+At step 3 (guard rings and mirrors), `.ci/run` on a fresh clone took 68 s on 8 cores, with `make test` at 37 s of it. It was not timed on 2 cores at that step.
+
+| Run at step 2 | Wall time |
 |---|---|
 | `.ci/run`, 8 cores | 53 s |
 | `.ci/run` under `taskset -c 0,1` | 2 min 7 s |
