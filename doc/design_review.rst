@@ -46,7 +46,7 @@ Each finding of the design review of the architecture has one row here, from the
      - KLayout names source and drain by geometry, so the mirrored fingers of a correct ABBA pair land in a group keyed on the tail net with a centroid one finger pitch off, and an empty group from a wrong layer would pass.
      - high
      - Devices are grouped by declared group nets on either terminal and declared common nets are ignored. The check fails on a missing, duplicated, wrongly sized or unassigned device and on an empty group.
-     - The centroid check's tests for a mirrored unit, an empty group, a missing device and both orders of two unequal centroids (step 4). Open, with the pending row renlet:centroid_check.
+     - ``tests/test_centroid_check.py`` holds a mirrored unit, an empty group, a missing and an extra device, a device on two group nets and one on none, both orders of two unequal centroids and a group with an equal centroid that is not symmetric (step 4). The fault break_centroid shows that the check rejects an AABB pair.
    * - R8, CI would overrun 60 minutes on 2 cores
      - The plan's figures give about 76 CPU minutes for the band-pass benches (44 of them in the 1 % THD search) and about 15 for faults and re-extraction, which with DRC, LVS, the gallery and the tests comes to 58 to 70 minutes on 2 cores.
      - low
@@ -61,7 +61,7 @@ Each finding of the design review of the architecture has one row here, from the
      - A floorplan change opens a guard ring or shifts one pair unit, and DRC, LVS and every row still pass, because mismatch samples hold no layout gradient and the ``[[fault]]`` entries only show that the checks reject a patched copy.
      - high
      - ``.ci/run`` builds every view and runs ``make check-layout`` on every unpatched cell that declares a ring or a centroid before ``make signoff``, and it fails when any check fails.
-     - ``.ci/run`` runs ``make check-layout`` after ``make views``, and the ring check in it holds every shipped cell that declares a ring (step 3, tests in ``tests/test_ring_check.py`` and ``tests/test_ring_mirror.py``). The fault delete_guard_ring_segment shows that it rejects an open ring. The centroid check (step 4) is open, held by the pending row renlet:check_layout_in_ci.
+     - ``.ci/run`` runs ``make check-layout`` after ``make views``, and the ring and centroid checks in it hold every shipped cell that declares a ring or centroid groups (steps 3 and 4, tests in ``tests/test_ring_check.py``, ``tests/test_centroid_check.py`` and ``tests/test_ring_mirror.py``). The faults delete_guard_ring_segment and break_centroid show that the checks reject an open ring and an AABB pair.
    * - S2, the corner budget left nothing for the reference current
      - Stacking cap_high, gm 4 % low and mismatch 3 % low put the upper corner at 961.5 Hz against 960 Hz, and a reference only 2 % low takes it to 942 Hz with every bench green, because every bench feeds an exact PTAT current.
      - high

@@ -25,6 +25,10 @@ class Rect:
     def moved(self, dx: int, dy: int) -> "Rect":
         return Rect(self.layer, self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy, self.net)
 
+    def flipped(self) -> "Rect":
+        """Mirror image about the x axis."""
+        return Rect(self.layer, self.x0, -self.y1, self.x1, -self.y0, self.net)
+
 
 @dataclass(frozen=True)
 class Pin:
@@ -37,6 +41,10 @@ class Pin:
     def moved(self, dx: int, dy: int) -> "Pin":
         x0, y0, x1, y1 = self.rect
         return Pin(self.net, self.layer, (x0 + dx, y0 + dy, x1 + dx, y1 + dy))
+
+    def flipped(self) -> "Pin":
+        x0, y0, x1, y1 = self.rect
+        return Pin(self.net, self.layer, (x0, -y1, x1, -y0))
 
     @property
     def centre(self) -> tuple[int, int]:
@@ -56,6 +64,10 @@ class RingMark:
     def moved(self, dx: int, dy: int) -> "RingMark":
         x0, y0, x1, y1 = self.box
         return RingMark(self.kind, self.net, (x0 + dx, y0 + dy, x1 + dx, y1 + dy), self.gates)
+
+    def flipped(self) -> "RingMark":
+        x0, y0, x1, y1 = self.box
+        return RingMark(self.kind, self.net, (x0, -y1, x1, -y0), self.gates)
 
 
 @dataclass
@@ -83,12 +95,15 @@ class Layout:
             max(r.y1 for r in self.rects),
         )
 
-    def place(self, other: "Layout", dx: int = 0, dy: int = 0, *, pins: bool = True):
-        """Copy another layout's shapes and rings into this one, moved by dx and dy."""
-        self.rects += [r.moved(dx, dy) for r in other.rects]
-        self.rings += [m.moved(dx, dy) for m in other.rings]
+    def place(self, other: "Layout", dx: int = 0, dy: int = 0, *, flip: bool = False, pins: bool = True):
+        """Copy another layout's shapes and rings into this one, mirrored about the x axis if asked, then moved."""
+        def put(item):
+            return (item.flipped() if flip else item).moved(dx, dy)
+
+        self.rects += [put(r) for r in other.rects]
+        self.rings += [put(m) for m in other.rings]
         if pins:
-            self.pins += [p.moved(dx, dy) for p in other.pins]
+            self.pins += [put(p) for p in other.pins]
 
     def at_origin(self) -> "Layout":
         x0, y0, _, _ = self.bbox()

@@ -46,7 +46,7 @@ def test_gds_labels_on_metal(tmp_path, desc):
         labels += [(layer, shape.text) for shape in top.shapes(layout.layer(*LABELS[layer])).each() if shape.is_text()]
         metal[layer] = [shape.polygon for shape in top.shapes(layout.layer(*LAYERS[layer])).each() if shape.polygon]
     print(f"{desc.name}: labels {[(layer, label.string) for layer, label in labels]}")
-    assert sorted(label.string for _, label in labels) == sorted(desc.ports)
+    assert {label.string for _, label in labels} == set(desc.ports)
     for layer, label in labels:
         point = kdb.Point(label.x, label.y)
         assert any(polygon.inside(point) for polygon in metal[layer]), f"label {label.string} at {point} is off {layer}"

@@ -105,6 +105,7 @@ def test_gallery_names():
         "pfet_w1_l0p15_f1_c2", "pfet_w2_l1_f4", "pfet_w4_l4_f2",
         "nfet_w2_l1_f4_ring", "pfet_w2_l1_f4_ring",
         "nfet_mirror_1to4_w2_l2", "pfet_mirror_2to3_w2_l2",
+        "nfet_pair_4_w2_l1", "pfet_pair_4_w2_l1_r2",
     ])
 
 

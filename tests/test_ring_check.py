@@ -76,7 +76,7 @@ def test_closed_ring_passes(tmp_path, capsys, kind):
     code, output = run(tmp_path, capsys, ring(kind))
     assert code == 0
     assert "closed, holds 4 of 4 gates" in output
-    assert "check-layout: 1 cells, 1 rings, 0 failures" in output
+    assert "check-layout: 1 cells, 1 rings, 0 groups, 0 failures" in output
 
 
 # Open rings, with the outer box kept and with it shrunk

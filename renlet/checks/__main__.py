@@ -8,10 +8,11 @@ import sys
 from pathlib import Path
 
 from . import CheckError, Finding
+from .centroid import check_groups
 from .ring import check_rings
 
 # Check of each cell entry, keyed by the items it counts
-CHECKS = {"rings": check_rings}
+CHECKS = {"rings": check_rings, "groups": check_groups}
 
 
 def load_manifest(path: Path) -> dict:
@@ -43,10 +44,15 @@ def load_manifest(path: Path) -> dict:
 
 
 def run_checks(entry: dict, folder: Path, counts: dict[str, int]) -> list[Finding]:
+    declared = [name for name in CHECKS if name in entry]
+    if not declared:
+        return [Finding(entry["cell"], "declares no ring and no centroid groups", True)]
+
+    # Run the checks whose keys the entry has
     findings = []
-    for name, check in CHECKS.items():
+    for name in declared:
         try:
-            count, found = check(entry, folder)
+            count, found = CHECKS[name](entry, folder)
         except Exception as error:
             count, found = 0, [Finding(entry["cell"], f"{name} check raised {type(error).__name__}: {error}", True)]
         counts[name] += count

@@ -9,6 +9,7 @@ from pathlib import Path
 from ..emit import write_views
 from .mirror import Mirror
 from .mos import FingeredMos
+from .pair import Pair
 
 # Module that the views name as their generator
 GENERATOR = "renlet.primitives.gallery"
@@ -22,6 +23,9 @@ MIRRORS = [
     (Mirror("pfet_01v8", "2", "2", (2, 3)), "1u"),
 ]
 
+# Pairs: one row of ABBA ABBA, and ABBA over BAAB
+PAIRS = [Pair("nfet_01v8", "2", "1", 4), Pair("pfet_01v8", "2", "1", 4, rows=2)]
+
 # Name of the layout checks' manifest in the build folder
 MANIFEST = "layout_checks.json"
 
@@ -33,19 +37,23 @@ def cells() -> list:
         for w, l, fingers, columns in SIZES
     ]
     ringed = [FingeredMos(device, "2", "1", 4, ring=True) for device in ("nfet_01v8", "pfet_01v8")]
-    return transistors + ringed + [mirror for mirror, _ in MIRRORS]
+    return transistors + ringed + [mirror for mirror, _ in MIRRORS] + PAIRS
 
 
 def manifest(gallery: list) -> dict:
-    """Declare each cell's rings for make check-layout, and name the cells that declare none."""
+    """Declare each cell's rings and centroid groups for make check-layout, and name the cells that declare neither."""
     checked, unchecked = [], []
     for desc in gallery:
+        entry = {"cell": desc.name, "gds": f"{desc.name}.gds"}
         rings = desc.layout().rings
-        if not rings:
-            unchecked.append({"cell": desc.name, "reason": "declares no ring"})
-            continue
-        declared = [{"kind": ring.kind, "net": ring.net, "box": list(ring.box), "gates": ring.gates} for ring in rings]
-        checked.append({"cell": desc.name, "gds": f"{desc.name}.gds", "rings": declared})
+        if rings:
+            entry["rings"] = [{"kind": r.kind, "net": r.net, "box": list(r.box), "gates": r.gates} for r in rings]
+        if hasattr(desc, "groups"):
+            entry["groups"] = desc.groups()
+        if len(entry) == 2:
+            unchecked.append({"cell": desc.name, "reason": "declares no ring and no centroid groups"})
+        else:
+            checked.append(entry)
     return {"generator": GENERATOR, "cells": checked, "unchecked": unchecked}
 
 
@@ -58,7 +66,7 @@ def main(argv=None) -> int:
         paths = write_views(desc, folder, generator=GENERATOR)
         print(f"  {desc.name}: {', '.join(p.name for p in paths.values())}")
     (folder / MANIFEST).write_text(json.dumps(manifest(gallery), indent=2) + "\n")
-    print(f"  {MANIFEST}: rings declared for layout checks")
+    print(f"  {MANIFEST}: rings and centroid groups declared for the layout checks")
     return 0
 
 

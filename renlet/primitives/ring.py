@@ -119,19 +119,20 @@ class GuardRing:
 
 
 def wrap(core: Layout, name: str, kind: str, net: str, gates: int) -> Layout:
-    """Place a cell inside a guard ring and tie the ring to the cell's own pin of that net."""
+    """Place a cell inside a guard ring on one of its nets, tied to the cell's own met1 pin of that net if it has one."""
     cell = Layout(name)
     cell.place(core)
     x0, y0, x1, y1 = core.bbox()
     inner = (x0 - RING_SPACE, y0 - RING_SPACE, x1 + RING_SPACE, y1 + RING_SPACE)
     strip = draw_ring(cell, kind, inner, MIN_WIDTH, net, gates)
+    pins = [p for p in core.pins if p.net == net and p.layer == "met1"]
+    if not pins:
+        cell.pin(net, strip)
+        return cell.at_origin()
 
     # Drop a met1 bar from the lowest pin of the net onto the ring's bottom strip
-    pin = min((p for p in core.pins if p.net == net and p.layer == "met1"), key=lambda p: p.rect[1])
-    px0, py0, px1, py1 = pin.rect
+    px0, _, px1, py1 = min(pins, key=lambda p: p.rect[1]).rect
     centre = (px0 + px1) // 2 // 5 * 5
     half = min(150, (px1 - px0) // 2 // 5 * 5)
     cell.add("met1", centre - half, strip.y1 - R.MET1_4, centre + half, py1, net)
     return cell.at_origin()
-
-

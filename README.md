@@ -87,9 +87,29 @@ Electrical quantities (Voltage, Current and the others in renlet.units) refuse n
 
 The drains reach their met2 buses through met1 strips and one via each, and the gate strap is contacted under every input drain strip. At most 64 units are drawn, a bound that catches a mistyped ratio.
 
+## The differential pair
+
+`Pair(device, w, l, units, rows=1, contact_columns=1)` is a differential pair of nfet_01v8 or pfet_01v8 units, built from the same rows as the mirror. Side A takes inp and drives outp, and side B takes inn and drives outn. units is the even count of units a side. In one row the units are placed ABBA repeated (ABBA ABBA for four a side), and in two rows the second row is the complement of the first (ABBA over BAAB), drawn upside down so that both rows face their buses. Every source is on the shared tail, a dummy finger at each row end has its gate, source and drain on tail, and the pair sits in a guard ring on body.
+
+| Port | Layer | Net |
+|---|---|---|
+| inp, inn | met2 | the gates of side A and side B |
+| outp, outn | met2 | the drains of side A and side B |
+| tail | met1 | every source and the dummies |
+| body | met1 | the guard ring (the substrate of an nfet pair, the n-well of a pfet pair) |
+
+Each unit's two gate fingers are joined by a poly strap, which is contacted over the left finger and run up on met1 to its input bus. A pair of two rows has a set of four buses for each row, stacked in mirror order, and each net's two buses are joined by a met1 link beside the rows, the links of side A on the left and those of side B on the right. The gate contact over a finger needs L of 0.5 um or more, and that bound holds for the mirror too. At most 32 units a side are drawn.
+
 ## Layout checks
 
-Magic's extraction cannot see a missing guard ring, so `python -m renlet.checks MANIFEST` proves every declared ring on the GDS with KLayout's Python module. The ring's tap of its kind is merged, and the polygon whose bounding box is the declared outer box must have exactly one hole that holds exactly the declared number of gates (poly over diff), with no gate across the ring. The check fails on a missing or unreadable manifest or GDS, a missing layer, a cell that declares no ring, an open ring and a wrong gate count. The cells without a declaration are printed as not checked. The check reads the tap only, so it proves neither the li1 and met1 over the ring nor its tie to the net, which LVS holds.
+Magic's extraction with R and C can see neither a missing guard ring nor a broken common centroid, so `python -m renlet.checks MANIFEST` proves both on the GDS with KLayout's Python module. `make views` writes the manifest, build/primitives/layout_checks.json, in which each cell declares its rings and its centroid groups, and `make check-layout` runs every check on every cell that declares one.
+
+| Check | Method | Fails when |
+|---|---|---|
+| Ring closure | the ring's tap of its kind is merged, and the polygon whose bounding box is the declared outer box is taken | no such polygon, a hole count other than one, a gate (poly over diff) across the ring, or a gate count in the hole other than declared |
+| Centroid | the cell is extracted flat with KLayout's netlist extractor, one device for each gate finger, and each device joins the group whose net is on its source or its drain | a group's device count or W and L differ from the declaration, a device touches two group nets or none without being a dummy, a group is empty, two groups' centroids (weighted by W L) differ by more than 5 nm in x or y, or a group is not symmetric about the common centre |
+
+Both fail on a missing or unreadable manifest or GDS, a missing layer, a garbled declaration and a cell that declares neither rings nor groups. Cells without a declaration are printed as not checked. KLayout names source and drain by geometry, so the centroid check never asks which terminal is the drain, and its tests hold a mirrored unit. A group is symmetric when a mirror about the vertical or horizontal line through the common centre, or the point reflection through it, maps its devices onto themselves, and a mirror that moves no device does not count. The ring check reads the tap only, so it proves neither the li1 and met1 over the ring nor its tie to the net, which LVS holds.
 
 ## Sign-off of the gallery
 
@@ -101,12 +121,14 @@ signoff/primitives.toml includes signoff/primitives.limits.toml, the locked limi
 | pfet_w2_l1_f4_ring | pfet_01v8, 4 fingers | W 2 um, L 1 um | ntap on b |
 | nfet_mirror_1to4_w2_l2 | nfet_01v8 mirror 1:4, run at 100 nA | units of 2 x 2 um / 2 um | ptap on rail |
 | pfet_mirror_2to3_w2_l2 | pfet_01v8 mirror 2:3, run at 1 uA | units of 2 x 2 um / 2 um | ntap on rail |
+| nfet_pair_4_w2_l1 | nfet_01v8 pair, ABBA ABBA, run at 1 uA tail | 4 units a side of 2 x 2 um / 1 um | ptap on body |
+| pfet_pair_4_w2_l1_r2 | pfet_01v8 pair, ABBA over BAAB, run at 1 uA tail | 4 units a side of 2 x 2 um / 1 um | ntap on body |
 
-The testbench benches/primitives/fet.sp measures fet.id_ratio, the drain current of each extracted transistor (the ringed ones too) over that of a kit device line of the same W, L and fingers in the same deck, at 0.9 V gate and drain, over the 11 corners. benches/primitives/mirror.sp measures mirror.ratio_err_pct, the signed error of each mirror's output current against its ratio, with the input at its design current and the output held at the input's voltage by a unity VCVS through a 0 V ammeter. The mirrors are extracted with parasitics = "rc", so that wiring resistance counts. tests/test_ring_mirror.py runs the bench's method on kit devices with the drawn ratios (0 %) and with one output finger more and one fewer (+12.5 % and -12.5 % for 1:4, +16.7 % and -16.7 % for 2:3).
+The testbench benches/primitives/fet.sp measures fet.id_ratio, the drain current of each extracted transistor (the ringed ones too) over that of a kit device line of the same W, L and fingers in the same deck, at 0.9 V gate and drain, over the 11 corners. benches/primitives/mirror.sp measures mirror.ratio_err_pct, the signed error of each mirror's output current against its ratio, with the input at its design current and the output held at the input's voltage by a unity VCVS through a 0 V ammeter. benches/primitives/pair.sp measures pair.offset_uv, the differential input at which the two drain currents of each pair cross, with an ideal 1 uA tail, both inputs about 0.9 V and both drains held at one voltage (1.2 V for the nfet pair, 0.5 V for the pfet pair), swept over plus and minus 2 mV in 4 uV steps. The kit's devices carry no mismatch in this bench, so the offset is the layout's own. The mirrors and the pairs are extracted with parasitics = "rc", so that wiring resistance counts. tests/test_ring_mirror.py runs the bench's method on kit devices with the drawn ratios (0 %) and with one output finger more and one fewer (+12.5 % and -12.5 % for 1:4, +16.7 % and -16.7 % for 2:3), and tests/test_pair.py runs the pair bench's method on kit devices with a 1 mV source in series with one gate, which must read -1000 uV (and +500 uV for -0.5 mV).
 
-In `signoff run signoff/primitives.toml` on 2026-12-25 at step 3 of the plan, the worst mirror.ratio_err_pct over the 11 corners was +0.019 % (the pfet 2:3 at ff_0), and the nfet 1:4 stayed under +0.001 %. The same bench through `signoff sim --at vdd=1.62` at ss_0, sf_0, fs_0 and ff_70 gave at most +0.019 %. The error is wiring resistance alone, because the output is held at the input's voltage and the schematic is exact, so it says nothing of mismatch or of output conductance at another drain voltage. The cap and res crossings were not run, because the bench is a DC operating point and the cells hold no passive device.
+In `signoff run signoff/primitives.toml` on 2026-12-25 at step 4 of the plan, the worst mirror.ratio_err_pct over the 11 corners was +0.0195 % (the pfet 2:3 at ff_0), and the nfet 1:4 stayed under +0.001 %. The worst pair.offset_uv was -0.88 uV (the one-row nfet pair at fs_70), and the two-row pfet pair stayed within -0.40 uV. Through `signoff sim --at vdd=1.62` at ss_0, sf_0, fs_0 and ff_70, the mirrors gave at most +0.019 % (a run at step 3, before the rows were shared with the pair) and the pairs at most -0.88 uV. These errors come from wiring resistance alone, because the schematic is exact, the kit's devices carry no mismatch here, and the mirror's output is held at the input's voltage. They say nothing of mismatch or of a mirror's output conductance at another drain voltage. The cap and res crossings were not run, because both benches are DC and the cells hold no passive device.
 
-The [[fault]] delete_guard_ring_segment applies tests/faults/delete_guard_ring_segment.patch, which leaves the right-hand segment out of every ring, rebuilds the views and expects `make check-layout` to fail with "is open". The pair and MIM rows of the limits are open until those primitives exist.
+Two [[fault]] entries rebuild the views from a patched copy and expect `make check-layout` to fail. tests/faults/delete_guard_ring_segment.patch leaves the right-hand segment out of every ring, and the check must print "is open". tests/faults/break_centroid.patch places the pair's units AABB in place of ABBA, and the check must print "centroids differ". It is the one-row nfet pair that fails, with its centroids 5.2 um apart. The two-row pfet pair becomes AABB over BBAA, which is a cross-coupled placement with one centroid, so the check passes it. The MIM rows of the limits are open until that primitive exists.
 
 ## The sizing study
 
