@@ -41,7 +41,7 @@ Each finding of the design review of the architecture has one row here, from the
      - A 20 um unit with met4 over its plate extracts 33.9 fF of met4 to met3 coupling beside the device (84.03 aF/um2 in the Magic tech file), which is 4.2 % high against the +-2 % of mim.c_err_pct.
      - medium
      - Each top plate is reached by a narrow met4 strap over one via3 column, no other wire crosses a plate, and a one-unit array is extracted with ``signoff extract`` before any larger array is drawn.
-     - The one-unit extraction and the mim bench's mim.c_err_pct and mim.ratio_err_pct at every corner (step 5). Open, with the pending rows primitives:spec:mim_value and primitives:spec:mim_ratio.
+     - One 10 um unit extracted with ``signoff extract`` gave 1.61 fF (+0.78 %) with a strap down the whole plate and 0.29 fF (+0.14 %) with a column of three via3 at its top edge, which the arrays use. In ``signoff run signoff/primitives.toml`` at step 5 the worst mim.c_err_pct was +0.233 % and the worst mim.ratio_err_pct +0.040 % over the 11 corners, and +0.266 % and +0.046 % at cap low outside CI.
    * - R7, the centroid check would misgroup devices
      - KLayout names source and drain by geometry, so the mirrored fingers of a correct ABBA pair land in a group keyed on the tail net with a centroid one finger pitch off, and an empty group from a wrong layer would pass.
      - high

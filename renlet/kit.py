@@ -58,6 +58,11 @@ LAYERS = {
     "met1": (68, 20),
     "via": (68, 44),
     "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "capm": (89, 44),
+    "met4": (71, 20),
     "boundary": (235, 4),
 }
 
@@ -66,12 +71,16 @@ LABELS = {
     "li1": (67, 5),
     "met1": (68, 5),
     "met2": (69, 5),
+    "met3": (70, 5),
+    "met4": (71, 5),
 }
 PINS = {
     "li1": (67, 16),
     "met1": (68, 16),
     "met2": (69, 16),
+    "met3": (70, 16),
+    "met4": (71, 16),
 }
 
 # Names of the routing layers in the kit's technology LEF
-LEF_LAYERS = {"li1": "li1", "met1": "met1", "met2": "met2"}
+LEF_LAYERS = {"li1": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}

@@ -61,5 +61,23 @@ MET2_4 = 55          # met2 enclosure of via
 MET2_5 = 85          # met2 enclosure of via, one pair of sides
 MET2_6 = 67600       # met2 area, nm2
 
+VIA2_1A = 200        # via2 size
+VIA2_2 = 200         # via2 spacing
+MET3_1 = 300         # met3 width
+MET3_2 = 300         # met3 spacing
+MET3_6 = 240000      # met3 area, nm2
+
+VIA3_1 = 200         # via3 size
+VIA3_2 = 200         # via3 spacing
+MET4_1 = 300         # met4 width
+MET4_3 = 65          # met4 enclosure of via3
+
+CAPM_1 = 1000        # capm width
+CAPM_2A = 840        # capm spacing
+CAPM_2B = 1200       # bottom plate spacing
+CAPM_3 = 140         # met3 enclosure of capm
+CAPM_4 = 140         # capm enclosure of via3
+CAPM_11 = 1340       # capm to other met3
+
 LU_2 = 15000         # n+ diff to p+ tap distance
 LU_3 = 15000         # p+ diff to n+ tap distance

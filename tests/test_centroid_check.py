@@ -118,9 +118,9 @@ def groups(a=4, b=4, dummies=2, l=L, common=("tail",)):
     return declared
 
 
-def run(tmp_path, capsys, declared, rings=None):
+def run(tmp_path, capsys, declared, rings=None, cell="pair"):
     manifest = tmp_path / "layout_checks.json"
-    entry = {"cell": "pair", "gds": "pair.gds"}
+    entry = {"cell": cell, "gds": f"{cell}.gds"}
     if declared is not None:
         entry["groups"] = declared
     if rings is not None:
@@ -311,7 +311,7 @@ def garble(declared, change):
 
 @pytest.mark.parametrize("declared, text", [
     ([], "groups is not an object"),
-    (garble(groups(), lambda g: g.update(device="xfet")), "groups device 'xfet' is not one of nfet_01v8, pfet_01v8"),
+    (garble(groups(), lambda g: g.update(device="xfet")), "groups device 'xfet' is not one of nfet_01v8, pfet_01v8, cap_mim_m3_1"),
     (garble(groups(), lambda g: g.update(nets=["outp", "outn"])), "groups nets is not an object"),
     (garble(groups(), lambda g: g["nets"].update(outn=16)), "group outn is not an object of count, w and l"),
     (garble(groups(), lambda g: g["nets"]["outn"].update(count=0)), "group outn count 0 is not a positive integer"),
@@ -326,6 +326,24 @@ def test_garbled_declaration_fails(tmp_path, capsys, declared, text):
     code, output = run(tmp_path, capsys, declared)
     assert code == 1
     assert f"FAIL pair: {text}" in output
+
+
+def test_upper_metal_labels_pass(tmp_path, capsys):
+    draw(tmp_path / "pair.gds", [units("ABBA")])
+
+    # Add labelled met3 and met4 routes beside the row
+    library = gdstk.read_gds(tmp_path / "pair.gds")
+    cell = library.cells[0]
+    for layer, net, y in (("met3", "outp", -3), ("met4", "outn", -4)):
+        number, datatype = LAYERS[layer]
+        cell.add(gdstk.rectangle((0, y), (10, y + 0.5), layer=number, datatype=datatype))
+        number, texttype = LABELS[layer]
+        cell.add(gdstk.Label(net, (1, y + 0.25), layer=number, texttype=texttype))
+    library.write_gds(tmp_path / "pair.gds")
+
+    code, output = run(tmp_path, capsys, groups())
+    assert code == 0
+    assert "pair: centroids of outp and outn at (10.5 1) um agree within 0 nm, 4 and 4 devices, 2 dummies, symmetric" in output
 
 
 # Runner
@@ -345,3 +363,225 @@ def test_entry_without_checks_fails(tmp_path, capsys):
     assert code == 1
     assert "FAIL pair: declares no ring and no centroid groups" in output
     assert "check-layout: 1 cells, 0 rings, 0 groups, 1 failures" in output
+
+
+# MIM units in nm, one a site
+CAP = 2000
+ENCLOSURE = 140
+CAP_PITCH = 4000
+
+# Top and bottom plate nets of each unit letter, with D for a dummy and C for an undeclared unit
+PLATES = {"A": ("top_a", "bot_a"), "B": ("top_b", "bot_b"), "C": ("top_c", "bot_c"), "D": ("dum", "dum")}
+
+
+def ringed(rows):
+    """The rows inside a ring of dummy units."""
+    edge = "D" * (len(rows[0]) + 2)
+    return [edge] + [f"D{row}D" for row in rows] + [edge]
+
+
+def draw_mim(path, rows, sizes=None, swap=(), short=(), notch=(), skip=()):
+    """Rows of MIM units, one letter a site and a dot for an empty site, row 0 at the bottom.
+
+    Sites are (row, column) pairs. sizes gives a site its capm width and height in nm, swap exchanges
+    its plate labels, short lands a via3 on both capm and the met3 tab, and notch makes its capm an L."""
+    top = gdstk.Cell("mim")
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(top)
+    sizes = sizes or {}
+
+    def rect(layer, x0, y0, x1, y1):
+        if layer not in skip:
+            number, datatype = LAYERS[layer]
+            top.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=number, datatype=datatype))
+
+    def label(layer, net, x, y):
+        number, texttype = LABELS[layer]
+        top.add(gdstk.Label(net, (x / 1000, y / 1000), layer=number, texttype=texttype))
+
+    for row, letters in enumerate(rows):
+        for column, letter in enumerate(letters):
+            if letter == ".":
+                continue
+            site = (row, column)
+            x, y = column * CAP_PITCH, row * CAP_PITCH
+            width, height = sizes.get(site, (CAP, CAP))
+            top_net, bottom_net = PLATES[letter][::-1] if site in swap else PLATES[letter]
+
+            # Draw the plates and the bottom plate tab
+            rect("capm", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+            if site in notch:
+                rect("capm", x + width / 2, y - height / 2, x + width / 2 + 100, y)
+            edge = y - height / 2 - ENCLOSURE
+            rect("met3", x - width / 2 - ENCLOSURE, edge, x + width / 2 + ENCLOSURE, y + height / 2 + ENCLOSURE)
+            rect("met3", x - 300, edge - 600, x + 300, edge)
+            label("met3", bottom_net, x, edge - 300)
+
+            # Contact the top plate
+            rect("via3", x - 100, y - 100, x + 100, y + 100)
+            rect("met4", x - 300, y - 300, x + 300, y + 300)
+            label("met4", top_net, x, y)
+
+            # Run a via3 from capm across the enclosure onto the tab
+            if site in short:
+                rect("via3", x - 100, edge - 300, x + 100, y - height / 2 + 100)
+                rect("met4", x - 300, edge - 400, x + 300, y)
+
+    library.write_gds(path)
+    return path
+
+
+def mim_groups(rows):
+    """A declaration with the count of each letter in the rows."""
+    text = "".join(rows)
+    nets = {letter.lower(): {"count": text.count(letter), "w": CAP, "l": CAP, "plates": list(PLATES[letter])}
+            for letter in "AB" if letter in text}
+    declared = {"device": "cap_mim_m3_1", "nets": nets}
+    if "D" in text:
+        declared["dummies"] = {"count": text.count("D"), "w": CAP, "l": CAP, "plates": list(PLATES["D"])}
+    return declared
+
+
+def run_mim(tmp_path, capsys, rows, declared=None, **faults):
+    draw_mim(tmp_path / "mim.gds", rows, **faults)
+    return run(tmp_path, capsys, mim_groups(rows) if declared is None else declared, cell="mim")
+
+
+ABBA = ringed(["ABBA", "BAAB"])
+
+
+# Matched MIM arrays
+@pytest.mark.parametrize("rows, counts, dummies, centre", [
+    (ABBA, "4 and 4", 16, "(10 6)"),
+    (ringed(["ABAB", "BABA"]), "4 and 4", 16, "(10 6)"),
+    (ringed(["BAB", "BAB"]), "2 and 4", 14, "(8 6)"),
+    (ringed(["BBAB", "BABB"]), "2 and 6", 16, "(10 6)"),
+])
+def test_mim_array_passes(tmp_path, capsys, rows, counts, dummies, centre):
+    code, output = run_mim(tmp_path, capsys, rows)
+    assert code == 0
+    assert f"mim: centroids of a and b at {centre} um agree within 0 nm, {counts} capacitors, {dummies} dummies, symmetric" in output
+    assert "check-layout: 1 cells, 0 rings, 2 groups, 0 failures" in output
+
+
+def test_mim_plates_extract_apart(tmp_path):
+    draw_mim(tmp_path / "mim.gds", ["AB"])
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "mim.gds"))
+    _, circuit = extract(layout, layout.cell("mim"), "cap_mim_m3_1")
+    terminals = (kdb.DeviceClassCapacitor.TERMINAL_A, kdb.DeviceClassCapacitor.TERMINAL_B)
+    plates = sorted(tuple(device.net_for_terminal(terminal).name for terminal in terminals) for device in circuit.each_device())
+    print(f"plates of each unit: {plates}")
+    assert plates == [("top_a", "bot_a"), ("top_b", "bot_b")]
+
+
+def test_single_mim_passes(tmp_path, capsys):
+    code, output = run_mim(tmp_path, capsys, ringed(["A"]))
+    assert code == 0
+    assert "mim: group a centred at (4 4) um, 1 capacitor, 8 dummies, symmetric" in output
+    assert "check-layout: 1 cells, 0 rings, 1 groups, 0 failures" in output
+
+
+# Unmatched MIM arrays
+def test_mim_centroids_differ(tmp_path, capsys):
+    code, output = run_mim(tmp_path, capsys, ["AABB"])
+    assert code == 1
+    assert "FAIL mim: a and b centroids differ by 8000 nm in x and 0 nm in y (a at (2 0) um, b at (10 0) um)" in output
+
+
+def test_asymmetric_mim_group_fails(tmp_path, capsys):
+    code, output = run_mim(tmp_path, capsys, ["ABBDAAB"])
+    assert code == 1
+    assert "centroids differ" not in output
+    assert "FAIL mim: group a is not symmetric about the common centre at (12 0) um" in output
+    assert "FAIL mim: group b is not symmetric about the common centre at (12 0) um" in output
+
+
+# Faulty MIM units
+def test_missing_mim_fails(tmp_path, capsys):
+    draw_mim(tmp_path / "mim.gds", ringed(["ABBA", "BA.B"]))
+    code, output = run(tmp_path, capsys, mim_groups(ABBA), cell="mim")
+    assert code == 1
+    assert "FAIL mim: group a has 3 of 4 declared capacitors: a declared capacitor is missing" in output
+
+
+def test_swapped_plates_fail(tmp_path, capsys):
+    code, output = run_mim(tmp_path, capsys, ABBA, swap=[(1, 1)])
+    assert code == 1
+    assert "FAIL mim: capacitor at (4 4) um has the plates of group a swapped (top on bot_a, bottom on top_a)" in output
+
+
+def test_undeclared_plates_fail(tmp_path, capsys):
+    rows = ringed(["ABBA", "BAAB"])
+    rows[0] = "DDCDDD"
+    code, output = run_mim(tmp_path, capsys, rows, declared=mim_groups(ABBA))
+    assert code == 1
+    assert "FAIL mim: capacitor at (8 0) um has plates of no group (top on top_c, bottom on bot_c)" in output
+    assert "FAIL mim: 15 dummies are found and 16 are declared" in output
+
+
+def test_wrong_mim_size_fails(tmp_path, capsys):
+    code, output = run_mim(tmp_path, capsys, ABBA, sizes={(1, 1): (2200, 2000)})
+    assert code == 1
+    assert ("FAIL mim: group a has 1 of 4 capacitors off the declared W 2000 nm and L 2000 nm, "
+            "such as the capacitor at (4 4) um with W 2200 nm and L 2000 nm") in output
+
+
+def test_notched_capm_fails(tmp_path, capsys):
+    code, output = run_mim(tmp_path, capsys, ABBA, notch=[(2, 4)])
+    assert code == 1
+    assert "FAIL mim: capacitor at (16.05 8) um has a capm shape that is not a rectangle" in output
+    assert "FAIL mim: group b has 3 of 4 declared capacitors: a declared capacitor is missing" in output
+
+
+def test_shorted_plates_fail(tmp_path, capsys):
+    code, output = run_mim(tmp_path, capsys, ABBA, short=[(1, 1)])
+    assert code == 1
+    assert "FAIL mim: capacitor at (4 4) um touches one net only (bot_a,top_a): its plates are shorted" in output
+    assert "FAIL mim: group a has 3 of 4 declared capacitors: a declared capacitor is missing" in output
+
+
+# Broken MIM inputs
+@pytest.mark.parametrize("layer, text", [
+    ("capm", "layer capm (89/44) is missing"),
+    ("met3", "layer met3 (70/20) is missing"),
+    ("via3", "layer via3 (70/44) is missing"),
+    ("met4", "layer met4 (71/20) is missing"),
+])
+def test_missing_mim_layer_fails(tmp_path, capsys, layer, text):
+    code, output = run_mim(tmp_path, capsys, ABBA, skip=[layer])
+    assert code == 1
+    assert f"FAIL mim: {text}" in output
+
+
+def test_no_mim_device_fails(tmp_path, capsys):
+    draw_mim(tmp_path / "mim.gds", ["AB"])
+
+    # Move every capm plate off its met3 plate
+    library = gdstk.read_gds(tmp_path / "mim.gds")
+    number, datatype = LAYERS["capm"]
+    for polygon in library.cells[0].polygons:
+        if (polygon.layer, polygon.datatype) == (number, datatype):
+            polygon.translate(0, 20)
+    library.write_gds(tmp_path / "mim.gds")
+
+    code, output = run(tmp_path, capsys, mim_groups(["AB"]), cell="mim")
+    assert code == 1
+    assert "FAIL mim: no cap_mim_m3_1 device is found" in output
+
+
+@pytest.mark.parametrize("change, text", [
+    (lambda g: g.update(nets={}), "groups declare no nets, and a cap_mim_m3_1 array needs one or more"),
+    (lambda g: g.update(common=["dum"]), "groups common is not used for cap_mim_m3_1"),
+    (lambda g: g["nets"]["a"].pop("plates"), "group a plates None is not a list of a top and a bottom net name"),
+    (lambda g: g["nets"]["b"].update(plates=["top_b"]), "group b plates ['top_b'] is not a list of a top and a bottom net name"),
+    (lambda g: g["nets"]["a"].update(plates=["top_a", "top_a"]), "group a plates name top_a for both top and bottom"),
+    (lambda g: g["nets"]["a"].update(plates=["top_b", "bot_b"]), "group a and group b declare the same plates (top_b over bot_b)"),
+    (lambda g: g["dummies"].update(plates=["top_b", "bot_b"]), "group b and dummies declare the same plates (top_b over bot_b)"),
+    (lambda g: g["dummies"].pop("plates"), "dummies plates None is not a list of a top and a bottom net name"),
+    (lambda g: g["nets"]["a"].update(l=0), "group a l 0 is not a positive integer"),
+])
+def test_garbled_mim_declaration_fails(tmp_path, capsys, change, text):
+    code, output = run_mim(tmp_path, capsys, ABBA, declared=garble(mim_groups(ABBA), change))
+    assert code == 1
+    assert f"FAIL mim: {text}" in output

@@ -106,6 +106,7 @@ def test_gallery_names():
         "nfet_w2_l1_f4_ring", "pfet_w2_l1_f4_ring",
         "nfet_mirror_1to4_w2_l2", "pfet_mirror_2to3_w2_l2",
         "nfet_pair_4_w2_l1", "pfet_pair_4_w2_l1_r2",
+        "mim_16_w10_l10", "mim_8to8_w10_l10", "mim_4to8_w10_l10",
     ])
 
 

@@ -106,10 +106,10 @@ def test_gallery_manifest_passes(tmp_path, capsys):
     manifest = json.loads((tmp_path / gallery.MANIFEST).read_text())
     declared = sorted(entry["cell"] for entry in manifest["cells"])
     print(f"declared {declared}")
-    pairs = [pair.name for pair in gallery.PAIRS]
-    assert declared == sorted(["nfet_w2_l1_f4_ring", "pfet_w2_l1_f4_ring", *(m.name for m in MIRRORS), *pairs])
+    others = [desc.name for desc in gallery.PAIRS + gallery.MIMS]
+    assert declared == sorted(["nfet_w2_l1_f4_ring", "pfet_w2_l1_f4_ring", *(m.name for m in MIRRORS), *others])
     assert checks.main([str(tmp_path / gallery.MANIFEST)]) == 0
-    assert "6 cells, 6 rings, 4 groups, 0 failures" in capsys.readouterr().out
+    assert "9 cells, 6 rings, 9 groups, 0 failures" in capsys.readouterr().out
 
 
 # Place mirror units

@@ -11,11 +11,21 @@ from ..kit import LABELS, LAYERS
 from . import CheckError, Finding
 from .ring import _is_count, format_box, layer_region, read_top
 
-# Source and drain implant of each device
+# Source and drain implant of each transistor
 IMPLANTS = {"nfet_01v8": "nsdm", "pfet_01v8": "psdm"}
 
-# Contact and metal stack, bottom up
-STACK = ("licon1", "li1", "mcon", "met1", "via", "met2")
+# Capacitors, and every device a group can name
+CAPACITORS = ("cap_mim_m3_1",)
+DEVICES = (*IMPLANTS, *CAPACITORS)
+
+# Contact and metal stack up to met3, bottom up
+STACK = ("licon1", "li1", "mcon", "met1", "via", "met2", "via2", "met3")
+
+# Layers of a MIM unit and its top plate contact
+MIM_LAYERS = ("capm", "met3", "via3", "met4")
+
+# Any positive area capacitance in F/um2 will do, because units are sized from capm
+AREA_CAPACITANCE = 2e-15
 
 # Tolerances in nm
 SIZE_TOLERANCE = 1
@@ -36,13 +46,22 @@ def parse_size(where: str, value, least: int) -> dict:
     return {key: value[key] for key in SIZE_KEYS}
 
 
+def parse_plates(where: str, value: dict) -> tuple[str, str]:
+    plates = value.get("plates")
+    if not (isinstance(plates, list) and len(plates) == 2 and all(isinstance(net, str) and net for net in plates)):
+        raise CheckError(f"{where} plates {plates!r} is not a list of a top and a bottom net name")
+    return tuple(plates)
+
+
 def parse_groups(groups) -> dict:
     """A declared set of matched groups, checked field by field."""
     if not isinstance(groups, dict):
         raise CheckError("groups is not an object")
     device = groups.get("device")
-    if device not in IMPLANTS:
-        raise CheckError(f"groups device {device!r} is not one of {', '.join(IMPLANTS)}")
+    if device not in DEVICES:
+        raise CheckError(f"groups device {device!r} is not one of {', '.join(DEVICES)}")
+    if device in CAPACITORS:
+        return parse_capacitor_groups(groups, device)
 
     # Check the group nets and their sizes
     nets = groups.get("nets")
@@ -64,16 +83,83 @@ def parse_groups(groups) -> dict:
     return {"device": device, "nets": sizes, "common": set(common), "dummies": dummies}
 
 
+def parse_capacitor_groups(groups: dict, device: str) -> dict:
+    """Groups of MIM units, each named by its top and bottom plate nets."""
+    nets = groups.get("nets")
+    if not isinstance(nets, dict):
+        raise CheckError("groups nets is not an object")
+    if not nets:
+        raise CheckError(f"groups declare no nets, and a {device} array needs one or more")
+    if "common" in groups:
+        raise CheckError(f"groups common is not used for {device}")
+
+    # Check sizes and plates of each group and of the dummies
+    sizes = {}
+    for net, value in nets.items():
+        sizes[net] = parse_size(f"group {net}", value, 1)
+        sizes[net]["plates"] = parse_plates(f"group {net}", value)
+    dummies = groups.get("dummies")
+    if dummies is None:
+        dummies = {"count": 0, "w": None, "l": None, "plates": None}
+    else:
+        dummies = {**parse_size("dummies", dummies, 0), "plates": parse_plates("dummies", dummies)}
+
+    # Refuse plates that would leave a unit's group in doubt
+    owners = {}
+    declared = [(f"group {net}", size["plates"]) for net, size in sizes.items()]
+    if dummies["plates"]:
+        declared.append(("dummies", dummies["plates"]))
+    for label, plates in declared:
+        if label != "dummies" and plates[0] == plates[1]:
+            raise CheckError(f"{label} plates name {plates[0]} for both top and bottom")
+        if plates in owners:
+            raise CheckError(f"{owners[plates]} and {label} declare the same plates ({plates[0]} over {plates[1]})")
+        owners[plates] = label
+    return {"device": device, "nets": sizes, "common": set(), "dummies": dummies}
+
+
 def extract(layout: kdb.Layout, top: kdb.Cell, device: str) -> tuple[kdb.LayoutToNetlist, kdb.Circuit]:
-    """Extract the cell flat, one device for each gate finger."""
-    needed = ("diff", "poly", IMPLANTS[device])
-    layers = {name: layer_region(layout, top, name, name in needed) for name in (*needed, "tap", *STACK)}
+    """Extract the cell flat, one device for each gate finger or MIM unit."""
+    transistor = device in IMPLANTS
+    needed = ("diff", "poly", IMPLANTS[device]) if transistor else MIM_LAYERS
+    names = dict.fromkeys((*needed, *(("tap",) if transistor else ()), *STACK, *MIM_LAYERS))
+    layers = {name: layer_region(layout, top, name, name in needed) for name in names}
 
     # Extract from flat copies of the layers, so that devices placed in subcells land in the top circuit
     l2n = kdb.LayoutToNetlist(top.name, layout.dbu)
     for name, region in layers.items():
         l2n.register(region, name)
+    if transistor:
+        extract_transistors(l2n, layers, device)
+    else:
+        extract_capacitors(l2n, layers, device)
 
+    # Split via3 by the plate it lands on, so that every unit keeps its two plates apart
+    top_via = layers["via3"] & layers["capm"]
+    bottom_via = layers["via3"] - layers["capm"]
+    l2n.register(top_via, "via3_capm")
+    l2n.register(bottom_via, "via3_met3")
+
+    # Connect the stack and name nets by their labels
+    capm, met3, met4 = layers["capm"], layers["met3"], layers["met4"]
+    for region in [layers[name] for name in STACK] + [top_via, bottom_via, capm, met4]:
+        l2n.connect(region)
+    for lower, upper in zip(STACK, STACK[1:]):
+        l2n.connect(layers[lower], layers[upper])
+    for lower, upper in ((capm, top_via), (top_via, met4), (met3, bottom_via), (bottom_via, met4)):
+        l2n.connect(lower, upper)
+    for name, (number, datatype) in LABELS.items():
+        index = layout.find_layer(number, datatype)
+        if index is not None and name in layers:
+            labels = kdb.Texts(top.begin_shapes_rec(index))
+            l2n.register(labels, f"{name}_label")
+            l2n.connect(layers[name], labels)
+
+    l2n.extract_netlist()
+    return l2n, l2n.netlist().circuit_by_name(top.name)
+
+
+def extract_transistors(l2n: kdb.LayoutToNetlist, layers: dict[str, kdb.Region], device: str) -> None:
     # Derive the gate and source/drain layers
     diffusion = layers["diff"] & layers[IMPLANTS[device]]
     gate = diffusion & layers["poly"]
@@ -86,39 +172,41 @@ def extract(layout: kdb.Layout, top: kdb.Cell, device: str) -> tuple[kdb.LayoutT
     extractor = kdb.DeviceExtractorMOS4Transistor(device)
     l2n.extract_devices(extractor, {"SD": source_drain, "G": gate, "P": layers["poly"], "W": bulk})
 
-    # Connect the stack and name nets by their labels
-    for region in [bulk, source_drain, layers["poly"], layers["tap"]] + [layers[name] for name in STACK]:
+    # Contact diffusion, poly and tap through licon1
+    for region in (bulk, source_drain, layers["poly"], layers["tap"]):
         l2n.connect(region)
     for region in (source_drain, layers["poly"], layers["tap"]):
         l2n.connect(region, layers["licon1"])
-    for lower, upper in zip(STACK, STACK[1:]):
-        l2n.connect(layers[lower], layers[upper])
-    for name, (number, datatype) in LABELS.items():
-        index = layout.find_layer(number, datatype)
-        if index is not None:
-            labels = kdb.Texts(top.begin_shapes_rec(index))
-            l2n.register(labels, f"{name}_label")
-            l2n.connect(layers[name], labels)
 
-    l2n.extract_netlist()
-    return l2n, l2n.netlist().circuit_by_name(top.name)
+
+def extract_capacitors(l2n: kdb.LayoutToNetlist, layers: dict[str, kdb.Region], device: str) -> None:
+    # Extract one device for each capm plate over met3
+    extractor = kdb.DeviceExtractorCapacitor(device, AREA_CAPACITANCE)
+    l2n.extract_devices(extractor, {"P1": layers["capm"], "P2": layers["met3"]})
+
+
+def terminal_shapes(l2n: kdb.LayoutToNetlist, circuit: kdb.Circuit, terminal_id: int) -> dict[int, kdb.Region]:
+    """Shapes of one terminal of each device, by device id."""
+    shapes = {}
+    for net in circuit.each_net():
+        for terminal in net.each_terminal():
+            if terminal.terminal_id() != terminal_id:
+                continue
+            shape = shapes.setdefault(terminal.device().id(), kdb.Region())
+            for region in l2n.shapes_of_terminal(terminal).values():
+                shape += region
+    return shapes
+
+
+def box_centre(box: kdb.Box, scale: float) -> tuple[float, float]:
+    return ((box.left + box.right) * scale / 2, (box.bottom + box.top) * scale / 2)
 
 
 def gate_centres(l2n: kdb.LayoutToNetlist, circuit: kdb.Circuit) -> dict[int, tuple[float, float]]:
     """Centre of each device's gate shape in nm, by device id."""
     scale = l2n.internal_layout().dbu * 1000
-    gate = kdb.DeviceClassMOS4Transistor.TERMINAL_G
-    centres = {}
-    for net in circuit.each_net():
-        for terminal in net.each_terminal():
-            if terminal.terminal_id() != gate:
-                continue
-            shape = kdb.Region()
-            for region in l2n.shapes_of_terminal(terminal).values():
-                shape += region
-            box = shape.bbox()
-            centres[terminal.device().id()] = ((box.left + box.right) * scale / 2, (box.bottom + box.top) * scale / 2)
-    return centres
+    shapes = terminal_shapes(l2n, circuit, kdb.DeviceClassMOS4Transistor.TERMINAL_G)
+    return {device: box_centre(shape.bbox(), scale) for device, shape in shapes.items()}
 
 
 def net_names(device: kdb.Device, terminal: int) -> set[str]:
@@ -141,6 +229,10 @@ def centroid(devices: list[dict]) -> tuple[float, float]:
 
 def symmetric(points: list[tuple[float, float]], centre: tuple[float, float]) -> bool:
     """Whether the points map onto themselves under a mirror or the point reflection through the centre."""
+    # Accept a group that sits on the centre, such as a single capacitor
+    if all(_near(point, centre) for point in points):
+        return True
+
     cx, cy = centre
     reflections = [lambda x, y: (2 * cx - x, y), lambda x, y: (x, 2 * cy - y), lambda x, y: (2 * cx - x, 2 * cy - y)]
     for reflect in reflections:
@@ -173,21 +265,15 @@ def _join(names: list[str]) -> str:
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
-def check_placement(layout: kdb.Layout, top: kdb.Cell, groups: dict) -> list[Finding]:
+def sort_transistors(l2n: kdb.LayoutToNetlist, circuit: kdb.Circuit, top: kdb.Cell, groups: dict) -> tuple[dict, list, list]:
+    """Sort each transistor into its group by the nets on its source or drain."""
     name = top.name
-    l2n, circuit = extract(layout, top, groups["device"])
     centres = gate_centres(l2n, circuit)
     sizes, common = groups["nets"], groups["common"]
     source, drain = kdb.DeviceClassMOS4Transistor.TERMINAL_S, kdb.DeviceClassMOS4Transistor.TERMINAL_D
-
-    devices = list(circuit.each_device())
-    if not devices:
-        raise CheckError(f"no {groups['device']} device is found")
-
-    # Sort each device into its group by the nets on its source or drain
     members = {net: [] for net in sizes}
     dummies, failures = [], []
-    for device in devices:
+    for device in circuit.each_device():
         record = {
             "at": centres[device.id()],
             "w": device.parameter("W") * 1000,
@@ -206,14 +292,65 @@ def check_placement(layout: kdb.Layout, top: kdb.Cell, groups: dict) -> list[Fin
         else:
             nets = " and ".join(",".join(sorted(names)) or "no net" for names in ends)
             failures.append(Finding(name, f"{where} touches no group net and is not a dummy ({nets})", True))
+    return members, dummies, failures
+
+
+def sort_capacitors(l2n: kdb.LayoutToNetlist, circuit: kdb.Circuit, top: kdb.Cell, groups: dict) -> tuple[dict, list, list]:
+    """Sort each MIM unit into its group by its top and bottom plate nets, and size it from its capm shape."""
+    name = top.name
+    scale = l2n.internal_layout().dbu * 1000
+    capm = layer_region(top.layout(), top, "capm").merged()
+    plates = terminal_shapes(l2n, circuit, kdb.DeviceClassCapacitor.TERMINAL_A)
+    owners = {size["plates"]: net for net, size in groups["nets"].items()}
+    members = {net: [] for net in groups["nets"]}
+    dummies, failures = [], []
+    for device in circuit.each_device():
+        outline = capm.overlapping(plates[device.id()])
+        box = outline.bbox()
+        record = {"at": box_centre(box, scale), "w": box.width() * scale, "l": box.height() * scale}
+        record["area"] = record["w"] * record["l"]
+        where = f"capacitor at {format_point(record['at'])}"
+        if outline.count() != 1 or not next(iter(outline.each())).is_box():
+            failures.append(Finding(name, f"{where} has a capm shape that is not a rectangle", True))
+            continue
+
+        # Name the plates top first, as the declaration does
+        terminals = (kdb.DeviceClassCapacitor.TERMINAL_A, kdb.DeviceClassCapacitor.TERMINAL_B)
+        nets = [device.net_for_terminal(terminal) for terminal in terminals]
+        shorted = None not in nets and nets[0].cluster_id == nets[1].cluster_id
+        found = tuple(",".join(sorted(net_names(device, terminal))) or "no net" for terminal in terminals)
+        if found == groups["dummies"]["plates"]:
+            dummies.append(record)
+        elif shorted:
+            failures.append(Finding(name, f"{where} touches one net only ({found[0]}): its plates are shorted", True))
+        elif found in owners:
+            members[owners[found]].append(record)
+        elif found[::-1] in owners:
+            failures.append(Finding(name, f"{where} has the plates of group {owners[found[::-1]]} swapped "
+                                          f"(top on {found[0]}, bottom on {found[1]})", True))
+        else:
+            failures.append(Finding(name, f"{where} has plates of no group (top on {found[0]}, bottom on {found[1]})", True))
+    return members, dummies, failures
+
+
+def check_placement(layout: kdb.Layout, top: kdb.Cell, groups: dict) -> list[Finding]:
+    name = top.name
+    l2n, circuit = extract(layout, top, groups["device"])
+    sizes = groups["nets"]
+    noun = "capacitor" if groups["device"] in CAPACITORS else "device"
+
+    if not list(circuit.each_device()):
+        raise CheckError(f"no {groups['device']} device is found")
+    sort = sort_capacitors if groups["device"] in CAPACITORS else sort_transistors
+    members, dummies, failures = sort(l2n, circuit, top, groups)
 
     # Compare device counts and sizes with the declaration
     for net, size in sizes.items():
         held = len(members[net])
         if held < size["count"]:
-            failures.append(Finding(name, f"group {net} has {held} of {size['count']} declared devices: a declared device is missing", True))
+            failures.append(Finding(name, f"group {net} has {held} of {size['count']} declared {noun}s: a declared {noun} is missing", True))
         elif held > size["count"]:
-            failures.append(Finding(name, f"group {net} has {held} of {size['count']} declared devices: a device is found twice or undeclared", True))
+            failures.append(Finding(name, f"group {net} has {held} of {size['count']} declared {noun}s: a {noun} is found twice or undeclared", True))
     declared = groups["dummies"]
     if len(dummies) != declared["count"]:
         failures.append(Finding(name, f"{len(dummies)} dummies are found and {declared['count']} are declared", True))
@@ -224,15 +361,15 @@ def check_placement(layout: kdb.Layout, top: kdb.Cell, groups: dict) -> list[Fin
         wrong = _size_fails(devices, size)
         if wrong:
             first = wrong[0]
-            failures.append(Finding(name, f"{label} has {len(wrong)} of {len(devices)} devices off the declared W {size['w']} nm and L {size['l']} nm, "
-                                          f"such as the device at {format_point(first['at'])} with W {first['w']:g} nm and L {first['l']:g} nm", True))
+            failures.append(Finding(name, f"{label} has {len(wrong)} of {len(devices)} {noun}s off the declared W {size['w']} nm and L {size['l']} nm, "
+                                          f"such as the {noun} at {format_point(first['at'])} with W {first['w']:g} nm and L {first['l']:g} nm", True))
 
     # Refuse empty groups, then compare the others' centroids
     filled = [net for net in sizes if members[net]]
     for net in sizes:
         if not members[net]:
-            failures.append(Finding(name, f"group {net} has no device", True))
-    if len(filled) < 2:
+            failures.append(Finding(name, f"group {net} has no {noun}", True))
+    if not filled:
         return failures
     centroids = {net: centroid(members[net]) for net in filled}
     largest = 0.0
@@ -253,9 +390,14 @@ def check_placement(layout: kdb.Layout, top: kdb.Cell, groups: dict) -> list[Fin
     if failures:
         return failures
 
+    # Report a single MIM group by its own centre
+    if len(filled) == 1:
+        count = len(members[filled[0]])
+        text = f"group {filled[0]} centred at {format_point(centre)}, {count} {noun}{'s' if count > 1 else ''}, {len(dummies)} dummies, symmetric"
+        return [Finding(name, text)]
     counts = _join([str(len(members[net])) for net in filled])
     text = (f"centroids of {_join(filled)} at {format_point(centre)} agree within {largest:.0f} nm, "
-            f"{counts} devices, {len(dummies)} dummies, symmetric")
+            f"{counts} {noun}s, {len(dummies)} dummies, symmetric")
     return [Finding(name, text)]
 
 

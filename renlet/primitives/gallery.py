@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from ..emit import write_views
+from .mim import MimArray
 from .mirror import Mirror
 from .mos import FingeredMos
 from .pair import Pair
@@ -26,6 +27,9 @@ MIRRORS = [
 # Pairs: one row of ABBA ABBA, and ABBA over BAAB
 PAIRS = [Pair("nfet_01v8", "2", "1", 4), Pair("pfet_01v8", "2", "1", 4, rows=2)]
 
+# MIM arrays: one capacitor, and splits of 1:1 and 1:2
+MIMS = [MimArray("10", "10", counts) for counts in ((16,), (8, 8), (4, 8))]
+
 # Name of the layout checks' manifest in the build folder
 MANIFEST = "layout_checks.json"
 
@@ -37,7 +41,7 @@ def cells() -> list:
         for w, l, fingers, columns in SIZES
     ]
     ringed = [FingeredMos(device, "2", "1", 4, ring=True) for device in ("nfet_01v8", "pfet_01v8")]
-    return transistors + ringed + [mirror for mirror, _ in MIRRORS] + PAIRS
+    return transistors + ringed + [mirror for mirror, _ in MIRRORS] + PAIRS + MIMS
 
 
 def manifest(gallery: list) -> dict:

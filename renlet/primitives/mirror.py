@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from ..geometry import Layout
 from ..units import GridError, Length, UnitError
 from .row import UnitCell, bus_centres, draw_buses, draw_row
+from .spread import point_symmetric
 
 # Refuse more units than this to catch a mistyped ratio
 MAX_UNITS = 64
@@ -14,23 +15,7 @@ MAX_UNITS = 64
 
 def interdigitate(counts: tuple[int, ...]) -> list[int]:
     """Order units of each branch along a row, symmetric about its centre wherever the counts allow."""
-    total = sum(counts)
-    order = [None] * total
-
-    # Spread the mirrored pairs of every branch from the ends inward
-    pairs = []
-    for branch, count in enumerate(counts):
-        share = count // 2
-        pairs += [((k + 0.5) / share, -count, branch) for k in range(share)]
-    pairs.sort()
-    for slot, (_, _, branch) in enumerate(pairs):
-        order[slot] = order[total - 1 - slot] = branch
-
-    # Fill the middle with the odd units
-    middle = [branch for branch, count in enumerate(counts) if count % 2]
-    for slot, branch in zip((k for k in range(total) if order[k] is None), middle):
-        order[slot] = branch
-    return order
+    return point_symmetric(counts)
 
 
 @dataclass(frozen=True)

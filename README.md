@@ -2,7 +2,7 @@
 
 Renlet is a Python library of typed layout primitives for the SKY130 1.8 V devices nfet_01v8, pfet_01v8 and cap_mim_m3_1. One typed description of a cell gives its SPICE subcircuit, its GDS layout (drawn with gdstk) and its LEF abstract. The first product block is `emg_bandpass`, a gm-C band-pass from 200 Hz to 1200 Hz for surface EMG in a prosthesis, described in [emg_bandpass](doc/emg_bandpass.md). It is not built yet.
 
-What exists today is the foundation: typed units, the sky130 layer map and design rules, the three emitters, the fingered transistor, the guard ring and the ratioed mirror with their gallery, the ring closure check, and the band-pass sizing study, whose report is [Band-pass sizing](doc/sizing.md).
+What exists today is the foundation: typed units, the sky130 layer map and design rules, the three emitters, the primitives (the fingered transistor, the guard ring, the ratioed mirror, the common-centroid differential pair and the common-centroid MIM array) with their signed-off gallery, the ring closure and centroid checks, and the band-pass sizing study, whose report is [Band-pass sizing](doc/sizing.md).
 
 ## Set-up
 
@@ -100,6 +100,21 @@ The drains reach their met2 buses through met1 strips and one via each, and the 
 
 Each unit's two gate fingers are joined by a poly strap, which is contacted over the left finger and run up on met1 to its input bus. A pair of two rows has a set of four buses for each row, stacked in mirror order, and each net's two buses are joined by a met1 link beside the rows, the links of side A on the left and those of side B on the right. The gate contact over a finger needs L of 0.5 um or more, and that bound holds for the mirror too. At most 32 units a side are drawn.
 
+## The MIM array
+
+`MimArray(w, l, counts)` holds one capacitor for each count, named a, b and on, built from cap_mim_m3_1 units with a capm plate of w by l (10 um to 30 um each). The active units fill the most nearly square grid of exactly their number, and each capacitor owns pairs of slots that mirror each other through the grid's centre, spread over the grid, so every capacitor's centroid is the centre. An odd count takes the middle slot, so at most one count may be odd, and only when the total is odd. A ring of dummy units surrounds the grid, and the dummies' plates are both on dum.
+
+Every unit has its own met3 bottom plate, 0.14 um larger than capm. The top plate is reached by a met4 strap 0.33 um wide over a column of three via3 at the plate's top edge, and the bottom plate by a met3 tab at its lower edge. Straps and tabs end on met2 buses in the channels between rows, and each net's buses meet on a met1 link left of the array, which carries the net's pin. No wire crosses a plate other than its own strap. Plates are 1.2 um apart (capm.2b), and every other met3 stays 1.34 um from capm (capm.11).
+
+| Port | Net |
+|---|---|
+| top_a, bot_a, top_b, bot_b and on | the top and bottom plates of each capacitor |
+| dum | both plates of every dummy unit, to be tied to a quiet supply |
+
+In SPICE the top plate comes first, and each capacitor is one kit device line with its unit count as m. At most 400 active units are drawn.
+
+One 10 um unit with a full-length strap over a via3 column down its middle was extracted with `signoff extract` before any array was drawn. Magic gave 1.61 fF of top-to-bottom coupling beside the 206.0 fF device (+0.78 %), nearly all of it met4 over the met3 plate. With the column cut to three via3 at the top edge, the coupling fell to 0.29 fF (+0.14 %), and with one via3 to 0.16 fF (+0.08 %), so the array uses three. The bottom plate of that unit extracted 3.17 fF to the substrate.
+
 ## Layout checks
 
 Magic's extraction with R and C can see neither a missing guard ring nor a broken common centroid, so `python -m renlet.checks MANIFEST` proves both on the GDS with KLayout's Python module. `make views` writes the manifest, build/primitives/layout_checks.json, in which each cell declares its rings and its centroid groups, and `make check-layout` runs every check on every cell that declares one.
@@ -107,7 +122,7 @@ Magic's extraction with R and C can see neither a missing guard ring nor a broke
 | Check | Method | Fails when |
 |---|---|---|
 | Ring closure | the ring's tap of its kind is merged, and the polygon whose bounding box is the declared outer box is taken | no such polygon, a hole count other than one, a gate (poly over diff) across the ring, or a gate count in the hole other than declared |
-| Centroid | the cell is extracted flat with KLayout's netlist extractor, one device for each gate finger, and each device joins the group whose net is on its source or its drain | a group's device count or W and L differ from the declaration, a device touches two group nets or none without being a dummy, a group is empty, two groups' centroids (weighted by W L) differ by more than 5 nm in x or y, or a group is not symmetric about the common centre |
+| Centroid | the cell is extracted flat with KLayout's netlist extractor, one device for each gate finger or MIM unit. A transistor joins the group whose net is on its source or its drain, and a MIM unit the group whose top and bottom plate nets are its own | a group's device count or W and L differ from the declaration, a device touches two group nets or none without being a dummy, a group is empty, two groups' centroids (weighted by W L) differ by more than 5 nm in x or y, or a group is not symmetric about the common centre |
 
 Both fail on a missing or unreadable manifest or GDS, a missing layer, a garbled declaration and a cell that declares neither rings nor groups. Cells without a declaration are printed as not checked. KLayout names source and drain by geometry, so the centroid check never asks which terminal is the drain, and its tests hold a mirrored unit. A group is symmetric when a mirror about the vertical or horizontal line through the common centre, or the point reflection through it, maps its devices onto themselves, and a mirror that moves no device does not count. The ring check reads the tap only, so it proves neither the li1 and met1 over the ring nor its tie to the net, which LVS holds.
 
@@ -123,12 +138,25 @@ signoff/primitives.toml includes signoff/primitives.limits.toml, the locked limi
 | pfet_mirror_2to3_w2_l2 | pfet_01v8 mirror 2:3, run at 1 uA | units of 2 x 2 um / 2 um | ntap on rail |
 | nfet_pair_4_w2_l1 | nfet_01v8 pair, ABBA ABBA, run at 1 uA tail | 4 units a side of 2 x 2 um / 1 um | ptap on body |
 | pfet_pair_4_w2_l1_r2 | pfet_01v8 pair, ABBA over BAAB, run at 1 uA tail | 4 units a side of 2 x 2 um / 1 um | ntap on body |
+| mim_16_w10_l10 | one capacitor of 16 units in a 4 by 4 grid, 20 dummies | 10 um by 10 um units | none |
+| mim_8to8_w10_l10 | 1:1 split, 8 and 8 units in a 4 by 4 grid, 20 dummies | 10 um by 10 um units | none |
+| mim_4to8_w10_l10 | 1:2 split, 4 and 8 units in a 3 by 4 grid, 18 dummies | 10 um by 10 um units | none |
 
-The testbench benches/primitives/fet.sp measures fet.id_ratio, the drain current of each extracted transistor (the ringed ones too) over that of a kit device line of the same W, L and fingers in the same deck, at 0.9 V gate and drain, over the 11 corners. benches/primitives/mirror.sp measures mirror.ratio_err_pct, the signed error of each mirror's output current against its ratio, with the input at its design current and the output held at the input's voltage by a unity VCVS through a 0 V ammeter. benches/primitives/pair.sp measures pair.offset_uv, the differential input at which the two drain currents of each pair cross, with an ideal 1 uA tail, both inputs about 0.9 V and both drains held at one voltage (1.2 V for the nfet pair, 0.5 V for the pfet pair), swept over plus and minus 2 mV in 4 uV steps. The kit's devices carry no mismatch in this bench, so the offset is the layout's own. The mirrors and the pairs are extracted with parasitics = "rc", so that wiring resistance counts. tests/test_ring_mirror.py runs the bench's method on kit devices with the drawn ratios (0 %) and with one output finger more and one fewer (+12.5 % and -12.5 % for 1:4, +16.7 % and -16.7 % for 2:3), and tests/test_pair.py runs the pair bench's method on kit devices with a 1 mV source in series with one gate, which must read -1000 uV (and +500 uV for -0.5 mV).
+The testbench benches/primitives/fet.sp measures fet.id_ratio, the drain current of each extracted transistor (the ringed ones too) over that of a kit device line of the same W, L and fingers in the same deck, at 0.9 V gate and drain, over the 11 corners. benches/primitives/mirror.sp measures mirror.ratio_err_pct, the signed error of each mirror's output current against its ratio, with the input at its design current and the output held at the input's voltage by a unity VCVS through a 0 V ammeter. benches/primitives/pair.sp measures pair.offset_uv, the differential input at which the two drain currents of each pair cross, with an ideal 1 uA tail, both inputs about 0.9 V and both drains held at one voltage (1.2 V for the nfet pair, 0.5 V for the pfet pair), swept over plus and minus 2 mV in 4 uV steps. The kit's devices carry no mismatch in this bench, so the offset is the layout's own. benches/primitives/mim.sp drives one capacitor's top plate with 1 V AC at 1 kHz while every other port sits at AC ground through a 0 V source, and reads the plate-to-plate capacitance from the current into the bottom plate. mim.c_err_pct compares it with the unit count times a kit unit measured the same way in the same deck, and mim.ratio_err_pct compares the two capacitors of a split array with the drawn ratio. The mirrors and the pairs are extracted with parasitics = "rc", so that wiring resistance counts. tests/test_ring_mirror.py runs the bench's method on kit devices with the drawn ratios (0 %) and with one output finger more and one fewer (+12.5 % and -12.5 % for 1:4, +16.7 % and -16.7 % for 2:3), and tests/test_pair.py runs the pair bench's method on kit devices with a 1 mV source in series with one gate, which must read -1000 uV (and +500 uV for -0.5 mV). tests/test_mim.py runs the MIM bench on kit units with one unit more and one fewer than drawn in either capacitor (+6.25 %, +12.5 % and -6.25 % in c_err_pct, +12.5 % and -11.1 % in ratio_err_pct), and with a 50 fF capacitor from a top plate to dum, which must not count.
 
-In `signoff run signoff/primitives.toml` on 2026-12-25 at step 4 of the plan, the worst mirror.ratio_err_pct over the 11 corners was +0.0195 % (the pfet 2:3 at ff_0), and the nfet 1:4 stayed under +0.001 %. The worst pair.offset_uv was -0.88 uV (the one-row nfet pair at fs_70), and the two-row pfet pair stayed within -0.40 uV. Through `signoff sim --at vdd=1.62` at ss_0, sf_0, fs_0 and ff_70, the mirrors gave at most +0.019 % (a run at step 3, before the rows were shared with the pair) and the pairs at most -0.88 uV. These errors come from wiring resistance alone, because the schematic is exact, the kit's devices carry no mismatch here, and the mirror's output is held at the input's voltage. They say nothing of mismatch or of a mirror's output conductance at another drain voltage. The cap and res crossings were not run, because both benches are DC and the cells hold no passive device.
+`signoff run signoff/primitives.toml` ends in SIGNOFF PASS since step 5 of the plan. In its run on 2026-12-25 at step 5, over the 11 corners:
 
-Two [[fault]] entries rebuild the views from a patched copy and expect `make check-layout` to fail. tests/faults/delete_guard_ring_segment.patch leaves the right-hand segment out of every ring, and the check must print "is open". tests/faults/break_centroid.patch places the pair's units AABB in place of ABBA, and the check must print "centroids differ". It is the one-row nfet pair that fails, with its centroids 5.2 um apart. The two-row pfet pair becomes AABB over BBAA, which is a cross-coupled placement with one centroid, so the check passes it. The MIM rows of the limits are open until that primitive exists.
+| Figure | Worst | Where | Limit |
+|---|---|---|---|
+| fet.id_ratio | 1.000 | every corner | 0.97 to 1.03 |
+| mirror.ratio_err_pct | +0.0195 % | pfet 2:3 at ff_0 | -1 % to +1 % |
+| pair.offset_uv | -0.88 uV | one-row nfet pair at fs_70 | -100 uV to +100 uV |
+| mim.c_err_pct | +0.233 % | 16 units at tt_27 | -2 % to +2 % |
+| mim.ratio_err_pct | +0.040 % | 1:1 at tt_27 | -0.5 % to +0.5 % |
+
+The mirror and pair errors come from wiring resistance alone, because the schematic is exact, the kit's devices carry no mismatch here, and the mirror's output is held at the input's voltage. They say nothing of mismatch or of a mirror's output conductance at another drain voltage. The MIM error is the coupling that Magic extracts beside the units, about 0.2 % of each. The locked corners leave the capacitors typical, so the MIM, mirror and pair benches were also run outside CI with `signoff sim` on a scratch configuration at tt_27 with cap and res low and with both high, at ss_0 and 1.62 V with both high, and at ff_70 and 1.62 V with both low. The worst figures there were +0.266 % and +0.046 % for the MIM rows (cap low), +0.019 % for the mirrors and -0.88 uV for the pairs. The mirror and pair benches also ran at ss_0, sf_0, fs_0 and ff_70 with 1.62 V through `signoff sim --at vdd=1.62`, with at most +0.019 % and -0.88 uV.
+
+Two [[fault]] entries rebuild the views from a patched copy and expect `make check-layout` to fail. tests/faults/delete_guard_ring_segment.patch leaves the right-hand segment out of every ring, and the check must print "is open". tests/faults/break_centroid.patch places the pair's units AABB in place of ABBA, and the check must print "centroids differ". It is the one-row nfet pair that fails, with its centroids 5.2 um apart. The two-row pfet pair becomes AABB over BBAA, which is a cross-coupled placement with one centroid, so the check passes it. tests/faults/short_mim_plate.patch joins the met4 strap of the first active unit of every array to its own bottom plate through a via3 on a met3 patch, and lvs must fail.
 
 ## The sizing study
 
