@@ -168,12 +168,10 @@ tests/test_sizing.py holds each figure against a hand calculation, and tests/tes
 
 `.ci/run` installs make from Debian's packages, checks that the tools above are on the machine, and runs `make test`, `make views`, `make check-layout` on the unpatched cells and then `make signoff`. It fails when a layout check fails or a sign-off ends in FAIL or ERROR, and it passes with an empty HOME.
 
-The times below come from `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone of main at step 2 of the plan (the sizing study), with the locked limits beside it, on an 8-core machine on 2026-12-25. The unit tests take most of it, because the sizing study's probe runs 15 ngspice decks and tests/test_sizing_spice.py runs six more. `make signoff` itself takes about 5 s.
+The times below come from `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone of main with the locked limits beside it, on an 8-core machine on 2026-12-25. The unit tests take most of it, because the sizing study's probe runs 15 ngspice decks and the tests run a dozen more, and `make signoff` takes about 17 s. Step 3 was not timed on 2 cores.
 
-At step 3 (guard rings and mirrors), `.ci/run` on a fresh clone took 68 s on 8 cores, with `make test` at 37 s of it. It was not timed on 2 cores at that step.
-
-| Run at step 2 | Wall time |
-|---|---|
-| `.ci/run`, 8 cores | 53 s |
-| `.ci/run` under `taskset -c 0,1` | 2 min 7 s |
-| `make test` under `taskset -c 0,1` | 96 s |
+| Step of the plan | `.ci/run`, 8 cores | `.ci/run` under `taskset -c 0,1` | `make test` under `taskset -c 0,1` |
+|---|---|---|---|
+| 2, the sizing study | 53 s | 2 min 7 s | 96 s |
+| 3, guard rings and mirrors | 68 s | not timed | not timed |
+| 5, the pair and MIM arrays (the gallery signed off) | 98 s | 2 min 52 s | 112 s |
