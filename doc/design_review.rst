@@ -51,7 +51,7 @@ Each finding of the design review of the architecture has one row here, from the
      - The plan's figures give about 76 CPU minutes for the band-pass benches (44 of them in the 1 % THD search) and about 15 for faults and re-extraction, which with DRC, LVS, the gallery and the tests comes to 58 to 70 minutes on 2 cores.
      - low
      - The 1 % THD search is seeded from the THD at 200 mVpp and confirmed by at most 3 transients, a THD transient settles for a counted 8 ms and measures 4 periods, and CI is budgeted at 90 CPU minutes.
-     - ``.ci/run`` timed under ``taskset -c 0,1`` at steps 7 and 10 must stay within 45 minutes. The figure for step 1 (39 s) is given in Renlet, section CI. Open.
+     - ``.ci/run`` timed under ``taskset -c 0,1`` at steps 7 and 10 must stay within 45 minutes. The figures for steps 2, 3 and 5 (2 min 52 s on 2 cores at step 5) are given in Renlet, section CI. Open.
    * - R9, three steps were larger than one issue
      - The whole band-pass layout (about 270 MIM units, five transconductors, the followers, the bias and the rings) with its DRC and LVS iterations and a 20-minute sign-off, or five faults with the crossings and 200 samples, cannot fit in three hours.
      - low
