@@ -94,6 +94,7 @@ def test_spice_is_one_kit_device(desc):
     assert float(params["W"]) == desc.w.nm / 1000
     assert float(params["L"]) == desc.l.nm / 1000
     assert int(params["m"]) == desc.fingers
+    assert int(params["mult"]) == desc.fingers, "the kit scales mismatch by mult, so it must equal m"
     print(f"{desc.name}: {devices[0]}")
 
 

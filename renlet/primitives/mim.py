@@ -107,8 +107,9 @@ class MimArray:
 
     def spice_lines(self) -> list[str]:
         size = f"W={self.w.spice()} L={self.l.spice()}"
-        lines = [f"XC{name} top_{name} bot_{name} {MODEL} {size} m={count}" for name, count in zip(self.names, self.counts)]
-        return lines + [f"XCdummy dum dum {MODEL} {size} m={self.dummies}"]
+        # The kit's model divides its mismatch by sqrt(mf) and ignores m, so both carry the count
+        lines = [f"XC{name} top_{name} bot_{name} {MODEL} {size} mf={count} m={count}" for name, count in zip(self.names, self.counts)]
+        return lines + [f"XCdummy dum dum {MODEL} {size} mf={self.dummies} m={self.dummies}"]
 
     def groups(self) -> dict:
         """The centroid check's declaration: devices are units."""

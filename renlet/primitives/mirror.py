@@ -64,10 +64,9 @@ class Mirror(UnitCell):
         return 2 * sum(self.ratio) + 2
 
     def spice_lines(self) -> list[str]:
-        size = f"{self.model} W={self.w.spice()} L={self.l.spice()}"
         drains = ("in", *self.outputs)
-        lines = [f"XM{net} {net} in rail rail {size} m={2 * count}" for net, count in zip(drains, self.ratio)]
-        return lines + [f"XMdummy rail rail rail rail {size} m=2"]
+        lines = [self.unit.line(f"XM{net}", net, "in", "rail", "rail", count) for net, count in zip(drains, self.ratio)]
+        return lines + [self.unit.line("XMdummy", "rail", "rail", "rail", "rail")]
 
     def layout(self) -> Layout:
         return self._ringed(self._core(), "rail")

@@ -97,7 +97,16 @@ class FingeredMos:
         return region_width(self.contact_columns)
 
     def spice_lines(self) -> list[str]:
-        return [f"XM1 d g s b {self.model} W={self.w.spice()} L={self.l.spice()} m={self.fingers}"]
+        return [self.line("XM1", "d", "g", "s", "b")]
+
+    def line(self, name: str, d: str, g: str, s: str, b: str, units: int = 1) -> str:
+        """This device as one kit device line on the given nets, repeated units times by its multiplier.
+
+        The kit's models divide their mismatch by sqrt(mult) and ignore m, so both carry the count
+        to keep mismatch samples averaging over the fingers as drawn devices do.
+        """
+        count = self.fingers * units
+        return f"{name} {d} {g} {s} {b} {self.model} W={self.w.spice()} L={self.l.spice()} mult={count} m={count}"
 
     def layout(self) -> Layout:
         core = self._core()

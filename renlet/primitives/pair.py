@@ -71,11 +71,10 @@ class Pair(UnitCell):
         return 4 * self.units + 2 * self.rows
 
     def spice_lines(self) -> list[str]:
-        size = f"{self.model} W={self.w.spice()} L={self.l.spice()}"
         return [
-            f"XMp outp inp tail body {size} m={2 * self.units}",
-            f"XMn outn inn tail body {size} m={2 * self.units}",
-            f"XMdummy tail tail tail body {size} m={2 * self.rows}",
+            self.unit.line("XMp", "outp", "inp", "tail", "body", self.units),
+            self.unit.line("XMn", "outn", "inn", "tail", "body", self.units),
+            self.unit.line("XMdummy", "tail", "tail", "tail", "body", self.rows),
         ]
 
     def groups(self) -> dict:

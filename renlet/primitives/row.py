@@ -34,10 +34,15 @@ class UnitCell:
     """Checks, names and the guard ring shared by cells built from two-finger units."""
 
     def _check_unit(self):
-        unit = FingeredMos(self.device, self.w, self.l, 2, self.contact_columns, kit=self.kit)
+        unit = self.unit
         object.__setattr__(self, "w", unit.w)
         object.__setattr__(self, "l", unit.l)
         check_unit_length(self.l.nm)
+
+    @property
+    def unit(self) -> FingeredMos:
+        """One unit: two fingers around its own drain."""
+        return FingeredMos(self.device, self.w, self.l, 2, self.contact_columns, kit=self.kit)
 
     @property
     def model(self) -> str:
