@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/transconductor.toml
 
 .PHONY: all env test views check-layout sizing signoff clean
 
@@ -21,8 +21,9 @@ test: env
 	$(PY) -m pytest -v
 
 views: env
-	rm -rf build/primitives
+	rm -rf build/primitives build/transconductor
 	$(PY) -m renlet.primitives.gallery build/primitives
+	$(PY) -m renlet.blocks.gallery build/transconductor
 
 check-layout: env
 	$(PY) -m renlet.checks build/primitives/layout_checks.json

@@ -1,7 +1,7 @@
 Review table
 ============
 
-Each finding of the design review of the architecture has one row here, from the first review (R1 to R9), the second review (S1 to S3) and the probes and third review (P1, P2 and F1 to F5). Severity is high where the fault would let a block that misses its specification sign off, medium where a row would fail late and low otherwise, and a row stays open until the step of the plan named in its last column has landed.
+Each finding of the design review of the architecture has one row here, from the first review (R1 to R9), the second review (S1 to S3), the probes and third review (P1, P2 and F1 to F5) and the probes of the transconductor (P3 and P4). Severity is high where the fault would let a block that misses its specification sign off, medium where a row would fail late and low otherwise, and a row stays open until the step of the plan named in its last column has landed.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ Each finding of the design review of the architecture has one row here, from the
      - An nfet-input pair with diode-connected degeneration and its inputs at 0.8 V leaves its tail node between -28 mV and +81 mV at ss_0 for W/L from 1 to 100, below the 94 mV (4 UT) that a weak-inversion sink needs.
      - medium
      - vcm is a sized port and the inputs are nfets. Every current source keeps 4 UT at ss_0, fs_0 and 1.62 V with the inputs at vcm +- the peak of the 1 % THD point, and F1 widens the row to every saturated device.
-     - Covered for the sizing by ``tests/test_sizing.py::test_vcm_window`` and ``test_vcm_window_takes_the_worst_corner``, with the study's own vcm bounds from a kit probe at every corner and at ss_0, sf_0, fs_0 and ff_70 with 1.62 V. The transconductor's headroom row (step 6) is open.
+     - Covered for the sizing by ``tests/test_sizing.py::test_vcm_window`` and ``test_vcm_window_takes_the_worst_corner``, with the study's own vcm bounds from a kit probe at every corner and at ss_0, sf_0, fs_0 and ff_70 with 1.62 V. In ``signoff run signoff/transconductor.toml`` at step 6 the chosen cell's headroom row was met on the schematic with 104.5 mV at sf_0 and 1.62 V. The layout's row is open.
    * - R3, noise, linearity and dynamic range budgets disagreed
      - A cell with -50 dB of HD3 at 100 mV needs a linear range of 0.51 V and has a noise excess of 10 to 20, which gives 210 uV to 320 uV of output noise against 150 uV and 47 dB of dynamic range against the 50 dB row.
      - medium
@@ -31,12 +31,12 @@ Each finding of the design review of the architecture has one row here, from the
      - nfet_01v8 at L = 4 um and 10 nA has an Early voltage of 8 V to 10 V, so with a 0.51 V linear range gm/go is about 26, the midband gain is -1.61 dB against -1.5 dB and f_high moves to 1335 Hz.
      - medium
      - gm/go is budgeted at 100 or more at every corner, go is carried in the sizing model, and the linear range is kept no larger than the filter needs.
-     - Covered for the sizing by ``tests/test_sizing.py::test_output_conductance_lowers_gain``. The transconductor bench's gm/go row (step 6) is open.
+     - Covered for the sizing by ``tests/test_sizing.py::test_output_conductance_lowers_gain``. In ``signoff run signoff/transconductor.toml`` at step 6 gm over go was 121 at least (sf_70), met on the schematic. The layout's row is open.
    * - R5, PTAT bias does not hold a pfet's gm
      - Under a PTAT current the gm of a 4/4 pfet_01v8 moves from 7 % low to 12 % high between 0 C and 70 C, while nfet_01v8 stays within 0.5 % at all fifteen process and temperature points.
      - medium
      - The devices that set gm are nfets, and pfets serve only as loads and mirrors.
-     - The transconductor bench's gm row (step 6), held to +-1 % by P1. Open.
+     - In ``signoff run signoff/transconductor.toml`` at step 6 the chosen cell's gm stayed within -0.85 % and +0.84 % of its tt_27 value at 15 corners, met on the schematic. The layout's row is open.
    * - R6, Magic counts met4 over the MIM plate
      - A 20 um unit with met4 over its plate extracts 33.9 fF of met4 to met3 coupling beside the device (84.03 aF/um2 in the Magic tech file), which is 4.2 % high against the +-2 % of mim.c_err_pct.
      - medium
@@ -76,17 +76,27 @@ Each finding of the design review of the architecture has one row here, from the
      - nfet_01v8 gm moves 1.9 % over the 11 corners at W/L 2/8 and 100 nA and stays within 0.5 % only at 10/2 or at 4/4 and 10 nA, while pfet gm moves by 1.6 to 20.4 points with size and current.
      - medium
      - The devices that set gm are nfets, wide and short enough to sit deep in weak inversion, and the gm share is +-1 %.
-     - The transconductor's gm row at 13 corners (step 6). Open.
+     - In ``signoff run signoff/transconductor.toml`` at step 6 the chosen cell's gm row was met on the schematic at 15 corners (-0.85 % to +0.84 %). The layout's row is open.
    * - P2, the kit's mismatch moves only threshold
      - Under tt_mm the gm of a 4/4 nfet at a fixed 30 nA moves 0.0003 %, while its current at a fixed Vgs moves 2.2 % to 2.6 %.
      - medium
      - The mismatch share is carried by the bias mirrors, which are sized for it.
-     - The transconductor's gm_mc row (step 6) and the bias mirror bench. Open.
+     - In ``signoff run signoff/transconductor.toml`` at step 6 the chosen cell's gm_mc row was missed with 2.46 % against 1.8 % (see P4). Open, with the pending row transconductor:spec:gm_mc/schematic, and the bias mirror bench is open.
+   * - P3, the replica does not hold the degeneration's conductance
+     - In a probe of the split-tail cell outside the repository, the degeneration nfet's conductance at zero drain voltage over its saturated replica's current moved by 7 % between 0 C and 70 C, and in the signed configuration the split-tail form's gm moved by -4.3 % to +3.3 % over 15 corners at 17.3 nA, against +-1 %.
+     - high
+     - The chosen cell sums three pairs offset by size ratios (an offset-pair triplet), in which every device is saturated, with self-cascode mirrors, and the split-tail and stacked forms are kept as rival descriptions with stretch rows.
+     - ``signoff run signoff/transconductor.toml`` at step 6: gm of the chosen cell within -0.85 % and +0.84 % on the schematic, the split-tail form's stretch row at -4.3 % and +3.3 %.
+   * - P4, the kit's mismatch also moves voff
+     - Under mismatch the kit's nfet_01v8 varies voff by 7 mV um / sqrt(W L mult) besides vth0 by 3.356 mV um, and a kit line with m and no mult draws one sample for all its fingers. If voff acts as threshold does in weak inversion, a branch spreads about 2.3 times more than P2 and the sizing study assumed.
+     - high
+     - Every device line carries mult equal to m. The transconductor's gm_mc row stays a listed miss (2.46 % against 1.8 %), and the sizing study's mirror areas are listed for rework.
+     - ``signoff run signoff/transconductor.toml`` at step 6, and the pending rows transconductor:spec:gm_mc/schematic and renlet:sizing_mismatch_voff. Open.
    * - F1, the stacked diode form has no usable vcm
      - At vcm 1.3 V the diode-side input nfet has 3 mV across it at sf_0 and 1.62 V and 26 mV at 1.8 V at the 200 mVpp peak (Gm 26 % low), because its drain hangs a pfet gate voltage (0.98 V at sf_0) below vdd, and at vcm 1.0 V the common node has no room for a tail.
      - medium
      - The split-tail form with a replica-biased degeneration device is the first choice, with vcm near 0.9 V. The headroom row covers every saturated device at every corner and at ss_0, sf_0 and fs_0 with 1.62 V, and the crossings gain sf_0 and fs_0 at 1.62 V.
-     - Covered for the sizing by ``tests/test_sizing.py::test_vcm_window``. The transconductor's headroom row (step 6) and the follower's operating point at sf_0 and 1.62 V (step 7) are open.
+     - Covered for the sizing by ``tests/test_sizing.py::test_vcm_window``. In ``signoff run signoff/transconductor.toml`` at step 6 the stacked form had 0.9 mV at fs_0 and 1.62 V and the chosen cell 104.5 mV at sf_0 and 1.62 V. The follower's operating point at sf_0 and 1.62 V (step 7) is open.
    * - F2, the rated load moved the corners
      - With the output follower inside the high-pass loop, the four rated load cases (none, 20 pF, 10 MOhm and both) moved f_low from 193.8 Hz to 199.1 Hz (2.7 %) with no share in the budget, and 0.26 uA gave 3.3 uS rather than 3.77 uS.
      - high
@@ -106,4 +116,4 @@ Each finding of the design review of the architecture has one row here, from the
      - With 4/4 inputs and a 20 nA tail, degeneration devices from 4/4 down to 0.42/8 compress 10 % at 60 mV to 68 mV against 28 mV for a plain pair, a factor of 2.1 to 2.4, which by the plan's scaling gives about -42 dB of filter THD at 200 mVpp against the -46 dB target.
      - medium
      - The factor of 3.5 comes from the split-tail form's current ratio or from bump devices, and noise and current are budgeted from what is measured.
-     - The transconductor's linear range and HD3 rows at every corner (step 6). Open.
+     - In ``signoff run signoff/transconductor.toml`` at step 6 the chosen offset-pair cell reached 90.5 mV of linear range (3.76 times a plain pair) and -40.2 dB of HD3 at its worst corners, met on the schematic, while the split-tail form at the same current reached -28.7 dB. The layout's rows are open.

@@ -1,0 +1,31 @@
+# Block schematics
+
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+from ..emit import spice
+from .transconductor import OffsetTriplet, SplitTail, Stacked
+
+# Module that the views name as their generator
+GENERATOR = "renlet.blocks.gallery"
+
+# The chosen transconductor and the two forms it was measured against
+TRANSCONDUCTORS = [OffsetTriplet(), SplitTail(), Stacked()]
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(argv[0] if argv else "build/transconductor")
+    folder.mkdir(parents=True, exist_ok=True)
+    print(f"transconductors: {len(TRANSCONDUCTORS)} schematics into {folder}")
+    for desc in TRANSCONDUCTORS:
+        path = folder / f"{desc.name}.spice"
+        path.write_text(spice(desc, generator=GENERATOR))
+        print(f"  {desc.name}: {path.name}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

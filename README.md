@@ -160,6 +160,10 @@ The mirror and pair errors come from wiring resistance alone, because the schema
 
 Two [[fault]] entries rebuild the views from a patched copy and expect `make check-layout` to fail. tests/faults/delete_guard_ring_segment.patch leaves the right-hand segment out of every ring, and the check must print "is open". tests/faults/break_centroid.patch places the pair's units AABB in place of ABBA, and the check must print "centroids differ". It is the one-row nfet pair that fails, with its centroids 5.2 um apart. The two-row pfet pair becomes AABB over BBAA, which is a cross-coupled placement with one centroid, so the check passes it. tests/faults/short_mim_plate.patch joins the met4 strap of the first active unit of every array to its own bottom plate through a via3 on a met3 patch, and lvs must fail.
 
+## The transconductor
+
+The first block is the linearised nfet transconductor, an offset-pair triplet in renlet/blocks/transconductor.py, with the split-tail and stacked forms described beside it. Its page is [Transconductor](doc/transconductor.md). `make views` writes the three schematics to build/transconductor, the committed copies in views/transconductor are held equal to them by a `[[rebuilt]]` entry, and signoff/transconductor.toml runs the benches in benches/transconductor over 15 corners and 40 mismatch samples, with the project's own limits in signoff/transconductor.limits.toml. The cell has no layout yet, so its rows are held on the schematic and its layout items are pending.
+
 ## The sizing study
 
 `make sizing` runs `python -m renlet.sizing`, which carries the thesis's Sallen-Key equations to the gm-C band-pass: section frequencies, MIM unit counts, transconductances, bias currents, the PTAT reference, vcm, the corner budget, linearity, noise and dynamic range. It prints each step as it runs and writes [Band-pass sizing](doc/sizing.md), which also tells you how to change a target. The MIM spread comes from the kit's parameter files, and vcm and the slope factors come from an ngspice probe of the kit's devices at the eleven corners and the four 1.62 V crossings, one ngspice run per corner in build/sizing/probe. The run takes about 15 s on 8 cores.
@@ -168,7 +172,7 @@ tests/test_sizing.py holds each figure against a hand calculation, and tests/tes
 
 ## CI
 
-`.ci/run` installs make from Debian's packages, checks that the tools above are on the machine, and runs `make test`, `make views`, `make check-layout` on the unpatched cells and then `make signoff`. It fails when a layout check fails or a sign-off ends in FAIL or ERROR, and it passes with an empty HOME.
+`.ci/run` installs make from Debian's packages, checks that the tools above are on the machine, and runs `make test`, `make views`, `make check-layout` on the unpatched cells and then `make signoff`, which signs off signoff/primitives.toml and signoff/transconductor.toml. It fails when a layout check fails or a sign-off ends in FAIL or ERROR, and it passes with an empty HOME.
 
 The times below come from `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone of main with the locked limits beside it, on an 8-core machine on 2026-12-25. The unit tests take most of it, because the sizing study's probe runs 15 ngspice decks and the tests run a dozen more, and `make signoff` takes about 17 s. Step 3 was not timed on 2 cores.
 
