@@ -2,7 +2,7 @@
 
 Renlet is a Python library of typed layout primitives for the SKY130 1.8 V devices nfet_01v8, pfet_01v8 and cap_mim_m3_1. One typed description of a cell gives its SPICE subcircuit, its GDS layout (drawn with gdstk) and its LEF abstract. The first product block is `emg_bandpass`, a gm-C band-pass from 200 Hz to 1200 Hz for surface EMG in a prosthesis, described in [emg_bandpass](doc/emg_bandpass.md). It is not built yet.
 
-What exists today is the foundation: typed units, the sky130 layer map and design rules, the three emitters, the primitives (the fingered transistor, the guard ring, the ratioed mirror, the common-centroid differential pair and the common-centroid MIM array) with their signed-off gallery, the ring closure and centroid checks, and the band-pass sizing study, whose report is [Band-pass sizing](doc/sizing.md).
+What exists today is the foundation: typed units, the sky130 layer map and design rules, the three emitters, the primitives (the fingered transistor, the guard ring, the ratioed mirror, the common-centroid differential pair and the common-centroid MIM array) with their signed-off gallery, the ring closure and centroid checks, the transconductor's schematic with its benches, and the band-pass sizing study, whose report is [Band-pass sizing](doc/sizing.md).
 
 ## Set-up
 
@@ -174,10 +174,11 @@ tests/test_sizing.py holds each figure against a hand calculation, and tests/tes
 
 `.ci/run` installs make from Debian's packages, checks that the tools above are on the machine, and runs `make test`, `make views`, `make check-layout` on the unpatched cells and then `make signoff`, which signs off signoff/primitives.toml and signoff/transconductor.toml. It fails when a layout check fails or a sign-off ends in FAIL or ERROR, and it passes with an empty HOME.
 
-The times below come from `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone of main with the locked limits beside it, on an 8-core machine on 2026-12-25. The unit tests take most of it, because the sizing study's probe runs 15 ngspice decks and the tests run a dozen more, and `make signoff` takes about 17 s. Step 3 was not timed on 2 cores.
+The times below come from `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone of main with the locked limits beside it, on an 8-core machine on 2026-12-25. The unit tests take most of it, because the sizing study's probe runs 15 ngspice decks and the tests run a dozen more, and `make signoff` took about 17 s for the gallery and 48 s more for the transconductor on 8 cores at step 6. Step 3 was not timed on 2 cores.
 
 | Step of the plan | `.ci/run`, 8 cores | `.ci/run` under `taskset -c 0,1` | `make test` under `taskset -c 0,1` |
 |---|---|---|---|
 | 2, the sizing study | 53 s | 2 min 7 s | 96 s |
 | 3, guard rings and mirrors | 68 s | not timed | not timed |
 | 5, the pair and MIM arrays (the gallery signed off) | 98 s | 2 min 52 s | 112 s |
+| 6, the transconductor's schematic | 2 min 40 s | 6 min 18 s | 120 s |
