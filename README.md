@@ -174,7 +174,7 @@ tests/test_sizing.py holds each figure against a hand calculation, and tests/tes
 
 `.ci/run` installs make from Debian's packages, checks that the tools above are on the machine, and runs `make test`, `make views`, `make check-layout` on the unpatched cells and then `make signoff`, which signs off signoff/primitives.toml and signoff/transconductor.toml. It fails when a layout check fails or a sign-off ends in FAIL or ERROR, and it passes with an empty HOME.
 
-The times below come from `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone of main with the locked limits beside it, on an 8-core machine on 2026-12-25. The unit tests take most of it, because the sizing study's probe runs 15 ngspice decks and the tests run a dozen more, and `make signoff` took about 17 s for the gallery and 48 s more for the transconductor on 8 cores at step 6. Step 3 was not timed on 2 cores.
+The times below come from `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone of main with the locked limits beside it, on an 8-core machine on 2026-12-25. The unit tests take about half of it, because the sizing study's probe runs 15 ngspice decks and the tests run a dozen more, and `make signoff` took about 17 s for the gallery and 48 s more for the transconductor on 8 cores at step 6. Step 3 was not timed on 2 cores.
 
 | Step of the plan | `.ci/run`, 8 cores | `.ci/run` under `taskset -c 0,1` | `make test` under `taskset -c 0,1` |
 |---|---|---|---|
