@@ -75,8 +75,12 @@ def test_views_are_current():
 # Run a bench on stand-in cells
 def run_bench(tmp_path, bench: str, standin: str, temp: float = 27.0) -> dict[str, float]:
     title, body = (BENCHES / bench).read_text().split("\n", 1)
-    cells = (METHODS / standin).read_text()
-    deck = "\n".join([title, f".lib {kit_library()} tt", ".param vdd=1.8", f".temp {temp}", cells, body])
+    cells = [(METHODS / standin).read_text()]
+
+    # Put the stand-in under the name of every cell that the bench instantiates
+    for desc in gallery.TRANSCONDUCTORS:
+        cells += [f".subckt {desc.name} {' '.join(PORTS)}", f"X1 {' '.join(PORTS)} standin", f".ends {desc.name}"]
+    deck = "\n".join([title, f".lib {kit_library()} tt", ".param vdd=1.8", f".temp {temp}", *cells, body])
     output = run_deck(tmp_path, bench, deck)
     values = {}
     for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.M):

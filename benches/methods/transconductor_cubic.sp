@@ -1,17 +1,9 @@
-* Stand-in transconductors with a known cubic term, for checking the hd3
+* Stand-in transconductor with a known cubic term, for checking the hd3
 * bench. The output current is g (v - a v^3) of the differential input v, so
 * a sine of peak A gives HD3 = (a A^2 / 4) / (1 - 3 a A^2 / 4).
+* tests/test_transconductor.py gives it the name of every cell that a bench instantiates.
 .param gstand=100n astand=10
 .subckt standin inp inn out bias vdd vss
 B1 out vss i = gstand * (v(inp, inn) - astand * v(inp, inn) * v(inp, inn) * v(inp, inn))
 Rb bias vss 1meg
 .ends standin
-.subckt gm_triplet inp inn out bias vdd vss
-X1 inp inn out bias vdd vss standin
-.ends gm_triplet
-.subckt gm_split inp inn out bias vdd vss
-X1 inp inn out bias vdd vss standin
-.ends gm_split
-.subckt gm_stacked inp inn out bias vdd vss
-X1 inp inn out bias vdd vss standin
-.ends gm_stacked
