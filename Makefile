@@ -21,9 +21,9 @@ test: env
 	$(PY) -m pytest -v
 
 views: env
-	rm -rf build/primitives build/transconductor
+	rm -rf build/primitives build/transconductor build/follower build/bias
 	$(PY) -m renlet.primitives.gallery build/primitives
-	$(PY) -m renlet.blocks.gallery build/transconductor
+	$(PY) -m renlet.blocks.gallery build
 
 check-layout: env
 	$(PY) -m renlet.checks build/primitives/layout_checks.json

@@ -14,16 +14,23 @@ GENERATOR = "renlet.blocks.gallery"
 # The chosen transconductor and the two forms it was measured against
 TRANSCONDUCTORS = [OffsetTriplet(), SplitTail(), Stacked()]
 
+# Each group is written to its own folder under the build root
+GROUPS = {
+    "transconductor": TRANSCONDUCTORS,
+}
+
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0] if argv else "build/transconductor")
-    folder.mkdir(parents=True, exist_ok=True)
-    print(f"transconductors: {len(TRANSCONDUCTORS)} schematics into {folder}")
-    for desc in TRANSCONDUCTORS:
-        path = folder / f"{desc.name}.spice"
-        path.write_text(spice(desc, generator=GENERATOR))
-        print(f"  {desc.name}: {path.name}")
+    root = Path(argv[0] if argv else "build")
+    for group, cells in GROUPS.items():
+        folder = root / group
+        folder.mkdir(parents=True, exist_ok=True)
+        print(f"{group}: {len(cells)} schematics into {folder}")
+        for desc in cells:
+            path = folder / f"{desc.name}.spice"
+            path.write_text(spice(desc, generator=GENERATOR))
+            print(f"  {desc.name}: {path.name}")
     return 0
 
 
