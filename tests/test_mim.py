@@ -83,6 +83,63 @@ def test_array_spice_and_layout(array):
         assert len(crossed) == 1 and crossed[0].net == strap.net
 
 
+# Size the site and the array without drawing
+BANDPASS = [MimArray("10", "10", (78, 39)), MimArray("10", "10", (78, 78))]
+
+
+@pytest.mark.parametrize("array", [*gallery.MIMS, *BANDPASS], ids=lambda array: array.name)
+def test_footprint_is_the_drawn_bbox(array):
+    x0, y0, x1, y1 = array.layout().bbox()
+    width, height = array.footprint()
+    pitch_x, pitch_y = array.pitch()
+    print(f"{array.name}: pitch {pitch_x / 1000} um by {pitch_y / 1000} um, "
+          f"{width / 1000} um by {height / 1000} um, {width * height / 1e6:.0f} um2")
+    assert (width, height) == (x1 - x0, y1 - y0)
+    assert (pitch_x, pitch_y) == (11480, 13180)
+
+
+def test_three_capacitors_grow_the_channel():
+    array = MimArray("10", "10", (2, 4, 6))
+    x0, y0, x1, y1 = array.layout().bbox()
+    print(f"{array.name}: pitch {array.pitch()}, footprint {array.footprint()}")
+    assert array.pitch() == (11480, 13850)
+    assert array.footprint() == (x1 - x0, y1 - y0)
+
+
+@pytest.mark.parametrize("array", [*gallery.MIMS, BANDPASS[0], MimArray("10", "10", (2, 4, 6))], ids=lambda array: array.name)
+def test_wires_under_plates(array):
+    cell = array.layout()
+    plates = [r for r in cell.rects if r.layer == "capm"]
+    bottoms = [r for r in cell.rects if r.layer == "met3" and any(
+        r.x0 < p.x0 and p.x1 < r.x1 and r.y0 < p.y0 and p.y1 < r.y1 for p in plates)]
+    assert len(bottoms) == len(plates)
+
+    def overlaps(a, b):
+        return a.x0 < b.x1 and b.x0 < a.x1 and a.y0 < b.y1 and b.y0 < a.y1
+
+    # Keep met1 clear of every plate, and let only dum run under a plate, and only under a dummy
+    assert not [r for r in cell.rects if r.layer == "met1" and any(overlaps(r, p) for p in plates)]
+    under = [(r.net, b.net) for r in cell.rects if r.layer == "met2" for b in bottoms if overlaps(r, b)]
+    print(f"{array.name}: met2 under {len(under)} bottom plates, on nets {sorted(set(under))}")
+    assert under and all(pair == ("dum", "dum") for pair in under)
+
+
+@pytest.mark.parametrize("array", [*gallery.MIMS, *BANDPASS, MimArray("10", "10", (2, 4, 6))], ids=lambda array: array.name)
+def test_buses_keep_top_and_bottom_plates_apart(array):
+    units = array.plates()
+    for channel, buses in enumerate(array.channels()):
+        order = [net for net, _ in sorted(buses, key=lambda bus: bus[1])]
+        print(f"{array.name} channel {channel}: {' '.join(order)}")
+
+        # Keep a top plate's bus off a bottom plate's bus and off an active row's plate edges
+        for lower, upper in zip(order, order[1:]):
+            assert {lower[:4], upper[:4]} != {"top_", "bot_"}, (channel, order)
+        if 1 < channel < len(units):
+            assert not order[0].startswith("top_"), (channel, order)
+        if 0 < channel < len(units) - 1:
+            assert not order[-1].startswith("top_"), (channel, order)
+
+
 # Check the bench against planted capacitors
 def unit_array(name: str, ports: str, units: dict[str, int], extra: str = "") -> str:
     lines = [f".subckt {name} {ports}"]

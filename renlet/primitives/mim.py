@@ -28,8 +28,10 @@ OFFSET = 1000                           # strap left and tab right of the unit's
 STRAP_VIAS = 3                          # via3 column at the top edge of each plate
 STRAP_HALF = R.VIA3_1 // 2 + R.MET4_3
 PAD_HALF = 250                          # met3 pad of a via stack, above met3.6
-BUS_HALF = 170
-BUS_PITCH = 600
+LANDING_HALF = R.VIA2_1A // 2 + R.MET2_5
+BUS_HALF = R.VIA_1A // 2 + R.MET2_4
+BUS_PITCH = 2 * BUS_HALF + R.MET2_2
+FIRST_BUS = LANDING_HALF + R.MET2_2 + BUS_HALF   # landing row to the nearest bus
 LINK_SPACE = 1500                       # array edge to the first side link
 LINK_PITCH = 800
 LINK_HALF = R.VIA_1A // 2 + R.VIA_5A
@@ -47,14 +49,31 @@ def grid(total: int) -> tuple[int, int]:
     return rows, total // rows
 
 
+def arrange(tops: list[str], bottoms: list[str], dum_drops: bool, above_active: bool) -> tuple[list[str], list[str]]:
+    """Buses of one channel below and above its landing row, inner bus first.
+
+    Top plates' buses run above the landing row and bottom plates' buses below it, with dum
+    between the two groups and between the top plates' buses and an active row above. No top
+    plate's bus then runs beside a bottom plate's bus or beside an active bottom plate, either of
+    which would add to the capacitance between the plates.
+    """
+    if tops:
+        return ["dum", *reversed(bottoms)], [*tops, *(["dum"] if above_active else [])]
+    nets = [*bottoms, *(["dum"] if dum_drops else [])]
+    cut = (len(nets) + 1) // 2
+    return nets[:cut][::-1], nets[cut:]
+
+
 @dataclass(frozen=True)
 class MimArray:
     """Capacitors of equal cap_mim_m3_1 units in a common-centroid grid, inside a ring of dummy units.
 
     Each count names one capacitor (a, b and on). A unit's top plate is reached by a narrow met4
-    strap over a short via3 column at its top edge, and its bottom plate by a met3 tab, both to
-    met2 buses in the channels between rows, and each net's buses meet on a met1 link left of
-    the array. The dummies' plates are both on dum.
+    strap over a short via3 column at its top edge, and its bottom plate by a met3 tab. Both drop
+    to met2 on one landing row in the middle of the channel between rows, which is as high as the
+    met3 pads' clearance to the plates needs, and the met2 buses of that channel run beside the
+    landing row. Each net's buses meet on a met1 link left of the array. The dummies' plates are
+    both on dum, and the right-hand dummy column drops to a dum bus under its own plates.
     """
 
     w: Length
@@ -130,24 +149,59 @@ class MimArray:
         grid_nets.append([dummy] * (columns + 2))
         return grid_nets
 
+    def channels(self) -> list[list[tuple[str, int]]]:
+        """Each channel's buses as net and offset from the landing row in nm, bottom channel first.
+
+        The dummy columns at either end of a row reach dum without a bus of the channel, and a
+        channel of dummies alone carries dum on its landing row.
+        """
+        units = self.plates()
+        inner = range(1, len(units[0]) - 1)
+        channels = []
+        for channel in range(len(units) + 1):
+            below = {units[channel - 1][column][0] for column in inner} if channel else set()
+            above = {units[channel][column][1] for column in inner} if channel < len(units) else set()
+            nets = below | above
+            if nets == {"dum"}:
+                channels.append([("dum", 0)])
+                continue
+            lower, upper = arrange(sorted(below - {"dum"}), sorted(above - {"dum"}), "dum" in nets, 0 < channel < len(units) - 1)
+            channels.append([(net, -FIRST_BUS - k * BUS_PITCH) for k, net in enumerate(lower)]
+                            + [(net, FIRST_BUS + k * BUS_PITCH) for k, net in enumerate(upper)])
+        return channels
+
+    def half_channel(self) -> int:
+        """Landing row to the plate edges on either side, enough for the pads' clearance and the buses."""
+        side = max(abs(offset) for buses in self.channels() for _, offset in buses)
+        return max(CLEAR + PAD_HALF, side + BUS_HALF + PLATE_MARGIN)
+
+    def pitch(self) -> tuple[int, int]:
+        """Unit pitch in x and y, in nm."""
+        return self.w.nm + 2 * PLATE_MARGIN + PLATE_SPACE, self.l.nm + 2 * self.half_channel()
+
+    def footprint(self) -> tuple[int, int]:
+        """Width and height of the layout's bounding box, in nm, without drawing it."""
+        pitch_x, pitch_y = self.pitch()
+        rows, columns = self.shape
+        links = 2 * len(self.counts) + 1
+        left = PLATE_MARGIN + LINK_SPACE + (links - 1) * LINK_PITCH + LINK_HALF
+        width = left + (columns + 1) * pitch_x + self.w.nm + PLATE_MARGIN
+        height = (rows + 1) * pitch_y + self.l.nm + 2 * (self.half_channel() + PAD_HALF)
+        return width, height
+
     def layout(self) -> Layout:
         w, l = self.w.nm, self.l.nm
         units = self.plates()
+        last = len(units[0]) - 1
+        half = self.half_channel()
+        pitch_x, pitch_y = self.pitch()
         cell = Layout(self.name)
 
-        # Give every channel room for the buses of the nets that meet in it
-        channels = []
-        for row in range(len(units) + 1):
-            below = {top for top, _ in units[row - 1]} if row else set()
-            above = {bottom for _, bottom in units[row]} if row < len(units) else set()
-            channels.append(sorted(below | above))
-        widest = max(len(nets) for nets in channels)
-        height = 2 * (CLEAR + PAD_HALF) + (widest - 1) * BUS_PITCH
-        pitch_x = w + 2 * PLATE_MARGIN + PLATE_SPACE
-        pitch_y = l + height
+        def landing_y(channel: int) -> int:
+            return channel * pitch_y - half
 
         # Draw each unit with its strap and tab
-        vias = {}
+        drops = [[] for _ in range(len(units) + 1)]
         for row, line in enumerate(units):
             y0 = row * pitch_y
             for column, (top, bottom) in enumerate(line):
@@ -162,44 +216,84 @@ class MimArray:
                 cuts = [cut_y1 - R.VIA3_1 - k * (R.VIA3_1 + R.VIA3_2) for k in range(STRAP_VIAS)]
                 for y in cuts:
                     cell.add("via3", strap - R.VIA3_1 // 2, y, strap + R.VIA3_1 // 2, y + R.VIA3_1, top)
-                bus_y = self._bus_y(channels[row + 1], top, y0 + l)
-                cell.add("met4", strap - STRAP_HALF, cuts[-1] - R.MET4_3, strap + STRAP_HALF, bus_y + PAD_HALF, top)
-                self._drop(cell, strap, bus_y, top, through_met4=True)
-                vias.setdefault((row + 1, top), []).append(strap)
+                y = landing_y(row + 1)
+                cell.add("met4", strap - STRAP_HALF, cuts[-1] - R.MET4_3, strap + STRAP_HALF, y + PAD_HALF, top)
+                self._drop(cell, strap, y, top, through_met4=True)
+                drops[row + 1].append((strap, column, top))
 
                 # Reach the bottom plate through a met3 tab
                 tab = centre + OFFSET
-                bus_y = self._bus_y(channels[row], bottom, y0 - height)
-                cell.add("met3", tab - PAD_HALF, bus_y - PAD_HALF, tab + PAD_HALF, y0 - PLATE_MARGIN, bottom)
-                self._drop(cell, tab, bus_y, bottom, through_met4=False)
-                vias.setdefault((row, bottom), []).append(tab)
+                y = landing_y(row)
+                cell.add("met3", tab - PAD_HALF, y - PAD_HALF, tab + PAD_HALF, y0 - PLATE_MARGIN, bottom)
+                self._drop(cell, tab, y, bottom, through_met4=False)
+                drops[row].append((tab, column, bottom))
 
-        # Run the buses to one met1 link a net, left of the array
+        # Give each net a met1 link left of the array
         nets = sorted({net for line in units for unit in line for net in unit})
         links = {net: -PLATE_MARGIN - LINK_SPACE - k * LINK_PITCH for k, net in enumerate(nets)}
         reach = {}
-        for (channel, net), xs in vias.items():
-            y = self._bus_y(channels[channel], net, channel * pitch_y - height)
-            cell.add("met2", links[net] - LINK_HALF, y - BUS_HALF, max(xs) + PAD_HALF, y + BUS_HALF, net)
-            cell.add("via", links[net] - R.VIA_1A // 2, y - R.VIA_1A // 2, links[net] + R.VIA_1A // 2, y + R.VIA_1A // 2, net)
-            low, high = reach.get(net, (y, y))
-            reach[net] = (min(low, y), max(high, y))
-        for net, (low, high) in reach.items():
+
+        def bus(net: str, y: int, x1: int):
+            cell.add("met2", links[net] - LINK_HALF, y - BUS_HALF, x1, y + BUS_HALF, net)
+            self._via(cell, links[net], y, net)
+            reach.setdefault(net, []).append(y)
+
+        dum_x = last * pitch_x + w // 2
+        for channel, (buses, found) in enumerate(zip(self.channels(), drops)):
+            y = landing_y(channel)
+
+            # Run every bus across the whole row, so that each unit of a row sees the same buses
+            for net, offset in buses:
+                if offset == 0:
+                    end = max(x for x, _, _ in found) + LANDING_HALF
+                elif net == "dum":
+                    end = dum_x + BUS_HALF
+                else:
+                    end = dum_x - BUS_HALF - BUS_PITCH
+                bus(net, y + offset, end)
+
+            # Join the end dummies to the dum link on the left and to the dum column on the right
+            if buses != [("dum", 0)]:
+                left = [x for x, column, _ in found if column == 0]
+                right = [x for x, column, _ in found if column == last]
+                bus("dum", y, max(left) + LANDING_HALF)
+                cell.add("met2", min(right) - LANDING_HALF, y - BUS_HALF, max(right) + LANDING_HALF, y + BUS_HALF, "dum")
+
+            # Step each landing to its net's nearest bus, in met2 to a bus next to the landing row and in met1 under others
+            for x, column, net in found:
+                if column in (0, last) or buses == [("dum", 0)]:
+                    continue
+                offset = min((offset for bus_net, offset in buses if bus_net == net), key=abs)
+                low, high = sorted((y, y + offset))
+                if abs(offset) == FIRST_BUS:
+                    cell.add("met2", x - LANDING_HALF, low, x + LANDING_HALF, high, net)
+                else:
+                    self._via(cell, x, y, net)
+                    self._via(cell, x, y + offset, net)
+                    cell.add("met1", x - LINK_HALF, low - LINK_HALF, x + LINK_HALF, high + LINK_HALF, net)
+
+        # Run dum down the right-hand dummy column, under dummy plates only
+        cell.add("met2", dum_x - BUS_HALF, landing_y(0) - BUS_HALF, dum_x + BUS_HALF, landing_y(len(units)) + BUS_HALF, "dum")
+
+        # Pin each net on its link
+        for net, ys in reach.items():
             x = links[net]
-            link = cell.add("met1", x - LINK_HALF, low - LINK_HALF - 400, x + LINK_HALF, high + LINK_HALF + 400, net)
+            link = cell.add("met1", x - LINK_HALF, min(ys) - LINK_HALF, x + LINK_HALF, max(ys) + LINK_HALF, net)
             cell.pin(net, link)
         return cell.at_origin()
 
     @staticmethod
-    def _bus_y(nets: list[str], net: str, channel_y0: int) -> int:
-        """Centre of a net's bus in a channel whose lower capm edge is at channel_y0."""
-        return channel_y0 + CLEAR + PAD_HALF + nets.index(net) * BUS_PITCH
-
-    @staticmethod
     def _drop(cell: Layout, x: int, y: int, net: str, through_met4: bool):
-        """Stack vias from met4 (or a met3 tab) down to the met2 bus at x and y."""
+        """Stack vias from met4 (or a met3 tab) down to a met2 landing at x and y."""
         half = R.VIA3_1 // 2
         if through_met4:
             cell.add("via3", x - half, y - half, x + half, y + half, net)
             cell.add("met3", x - PAD_HALF, y - PAD_HALF, x + PAD_HALF, y + PAD_HALF, net)
+        half = R.VIA2_1A // 2
         cell.add("via2", x - half, y - half, x + half, y + half, net)
+        cell.add("met2", x - LANDING_HALF, y - LANDING_HALF, x + LANDING_HALF, y + LANDING_HALF, net)
+
+    @staticmethod
+    def _via(cell: Layout, x: int, y: int, net: str):
+        half = R.VIA_1A // 2
+        cell.add("via", x - half, y - half, x + half, y + half, net)
