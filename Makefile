@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CONFIGS := signoff/primitives.toml signoff/transconductor.toml
+CONFIGS := signoff/primitives.toml signoff/transconductor.toml signoff/follower.toml
 
 .PHONY: all env test views check-layout sizing signoff clean
 

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from ..emit import spice
+from .follower import FOLLOWERS
 from .transconductor import OffsetTriplet, SplitTail, Stacked
 
 # Module that the views name as their generator
@@ -17,6 +18,7 @@ TRANSCONDUCTORS = [OffsetTriplet(), SplitTail(), Stacked()]
 # Each group is written to its own folder under the build root
 GROUPS = {
     "transconductor": TRANSCONDUCTORS,
+    "follower": FOLLOWERS,
 }
 
 
