@@ -59,6 +59,45 @@ def test_malformed_raises(make, error, field):
     assert field in str(caught.value)
 
 
+# Read the devices that the op bench checks
+def op_bench_devices(vector: str, which: int) -> list[tuple[str, str, str]]:
+    text = (BENCHES / "op.sp").read_text()
+    labels = re.findall(r"^foreach name (.+)$", text, re.M)[which].split()
+    terms = re.findall(rf"^\s*let {vector}\[(\d+)\] = (.+)$", text, re.M)
+    assert [int(index) for index, _ in terms] == list(range(len(labels)))
+    devices = []
+    for label, (_, expression) in zip(labels, terms):
+        nets = [op_bench_net(term) for term in expression.split(" - ")]
+        devices.append((label, nets[0], nets[1] if len(nets) == 2 else "vss"))
+    return devices
+
+
+def op_bench_net(term: str) -> str:
+    path = re.fullmatch(r"v\((.+)\)", term.strip()).group(1).split(".")
+    if path == ["vdd"]:
+        return "vdd"
+    if len(path) == 2 and path[1] == "out":
+        return "out"
+    if len(path) == 2 and re.fullmatch(r"b(\d|\{\$x\})", path[1]):
+        return "bias"
+    assert len(path) == 3, term
+    return path[2]
+
+
+@pytest.mark.parametrize("desc, vector, which", [
+    pytest.param(OffsetTriplet(), "s", 0, id="gm_triplet"),
+    pytest.param(SplitTail(), "t", 1, id="gm_split"),
+    pytest.param(Stacked(), "u", 2, id="gm_stacked"),
+])
+def test_saturated_devices_are_those_of_the_op_bench(desc, vector, which):
+    expected = op_bench_devices(vector, which)
+    print("\n".join(f"{label}: {high} over {low}" for label, high, low in expected))
+    assert desc.saturated() == expected
+    nets = {net for line in desc.spice_lines() for net in line.split()[1:5]}
+    for _, high, low in desc.saturated():
+        assert {high, low} <= nets
+
+
 def test_duplicate_device_raises():
     net = Netlist()
     net.device("a", nfet("2", "8"), "d", "g", "s", "vss")
@@ -104,12 +143,20 @@ def test_ac_method(tmp_path):
     values = run_bench(tmp_path, "ac.sp", "transconductor_resistor.sp")
     gm = abs(standin_gm(10))
     assert values["gm_ns"] == pytest.approx(gm * 1e9, rel=1e-4)
-    assert values["gm_err_pct"] == pytest.approx(100 * (gm / 82.17e-9 - 1), abs=1e-3)
+    assert values["gm_err_pct"] == pytest.approx(100 * (gm / 86.433e-9 - 1), abs=1e-3)
     assert values["gm_over_go"] == pytest.approx(0.5, rel=1e-3)
     assert values["bandwidth_khz"] == pytest.approx(1 / (math.pi * R * C) / 1e3, rel=2e-2)
     w = 2 * math.pi * 1e3
     current = 1 / (R + 1 / (1 / R + 1j * w * C))
     assert values["cin_pf"] == pytest.approx(abs(current.imag) / w * 1e12, rel=1e-3)
+
+    # Each high-pass copy against its own gm at tt_27
+    for tag, target in (("h1", 29.16e-9), ("h2", 14.582e-9)):
+        assert values[f"gm_ns_{tag}"] == pytest.approx(gm * 1e9, rel=1e-4)
+        assert values[f"gm_err_pct_{tag}"] == pytest.approx(100 * (gm / target - 1), abs=1e-3)
+        assert values[f"gm_over_go_{tag}"] == pytest.approx(0.5, rel=1e-3)
+        assert values[f"bandwidth_khz_{tag}"] == pytest.approx(values["bandwidth_khz"], rel=1e-6)
+        assert values[f"cin_pf_{tag}"] == pytest.approx(values["cin_pf"], rel=1e-6)
 
 
 def test_noise_method(tmp_path):
@@ -130,6 +177,8 @@ def test_noise_method(tmp_path):
     print(f"expected excess {expected:.5f}")
     assert expected == pytest.approx(2.0, rel=1e-2)
     assert values["noise_excess"] == pytest.approx(expected, rel=2e-3)
+    assert values["noise_excess_h1"] == pytest.approx(expected, rel=2e-3)
+    assert values["noise_excess_h2"] == pytest.approx(expected, rel=2e-3)
 
 
 def test_hd3_method(tmp_path):
@@ -139,10 +188,14 @@ def test_hd3_method(tmp_path):
     expected = 20 * math.log10(term / (1 - 3 * term))
     print(f"expected {expected:.3f} dB")
     assert values["hd3_db"] == pytest.approx(expected, abs=0.02)
+    assert values["hd3_db_h1"] == pytest.approx(expected, abs=0.02)
+    assert values["hd3_db_h2"] == pytest.approx(expected, abs=0.02)
 
 
 def test_lin_method(tmp_path):
     values = run_bench(tmp_path, "lin.sp", "transconductor_tanh.sp")
     expected = math.atanh(math.sqrt(0.1)) * 0.2 * 1000
     assert values["linear_range_mv"] == pytest.approx(expected, abs=1.0)
+    assert values["linear_range_mv_h1"] == pytest.approx(expected, abs=1.0)
+    assert values["linear_range_mv_h2"] == pytest.approx(expected, abs=1.0)
     assert values["range_ratio"] == pytest.approx(expected / values["plain_range_mv"], rel=1e-3)

@@ -2,9 +2,11 @@
 * The differential input is swept with the output held at vcm, and the linear
 * range is the least input, either side of zero, at which the incremental gm
 * has fallen 10 % from its value at zero. The plain pair has the chosen cell's
-* input unit, two a side, on an ideal tail equal to the cell's total tail.
+* input unit, two a side, on an ideal tail equal to the cell's total tail at
+* the low-pass current. The chosen cell also runs at the high-pass gm1 and gm2
+* currents.
 
-.param vcm=0.87 ib_triplet=4.717n ib_split=1.442n ib_stacked=3.46n
+.param vcm=0.82 ib_triplet=4.991n ib_h1=1.640n ib_h2=0.807n ib_split=1.442n ib_stacked=3.46n
 Vdd vdd 0 {vdd}
 Vcm cm 0 {vcm}
 Vd d 0 0
@@ -15,6 +17,12 @@ En inn cm d 0 -0.5
 B1 vdd b1 i = ib_triplet * (temper + 273.15) / 300.15
 X1 inp inn o1 b1 vdd 0 gm_triplet
 V1 cm o1 0
+Bh1 vdd bh1 i = ib_h1 * (temper + 273.15) / 300.15
+Xh1 inp inn oh1 bh1 vdd 0 gm_triplet
+Vh1 cm oh1 0
+Bh2 vdd bh2 i = ib_h2 * (temper + 273.15) / 300.15
+Xh2 inp inn oh2 bh2 vdd 0 gm_triplet
+Vh2 cm oh2 0
 
 * plain pair, tail 8/3 of the chosen cell's bias
 XP1 p1 inp tp 0 sky130_fd_pr__nfet_01v8 W=2 L=8 mult=2 m=2
@@ -38,6 +46,14 @@ let g1 = deriv(i(v1))
 let n1 = g1 / g1[zero]
 meas dc up1 when n1=0.9 fall=1 from=0
 meas dc down1 when n1=0.9 rise=last to=0
+let gh1 = deriv(i(vh1))
+let nh1 = gh1 / gh1[zero]
+meas dc uph1 when nh1=0.9 fall=1 from=0
+meas dc downh1 when nh1=0.9 rise=last to=0
+let gh2 = deriv(i(vh2))
+let nh2 = gh2 / gh2[zero]
+meas dc uph2 when nh2=0.9 fall=1 from=0
+meas dc downh2 when nh2=0.9 rise=last to=0
 let gp = deriv(i(vp1) - i(vp2))
 let np = gp / gp[zero]
 meas dc upp when np=0.9 fall=1 from=0
@@ -65,6 +81,10 @@ let range_ratio = lr / plain
 echo "linear_range_mv = $&linear_range_mv"
 echo "plain_range_mv = $&plain_range_mv"
 echo "range_ratio = $&range_ratio"
+let value = (uph1 - downh1 - abs(uph1 + downh1)) / 2 * 1000
+echo "linear_range_mv_h1 = $&value"
+let value = (uph2 - downh2 - abs(uph2 + downh2)) / 2 * 1000
+echo "linear_range_mv_h2 = $&value"
 let value = (up3 - down3 - abs(up3 + down3)) / 2 * 1000
 echo "split_linear_range_mv = $&value"
 let value = (up5 - down5 - abs(up5 + down5)) / 2 * 1000

@@ -2,8 +2,10 @@
 * The output is held at vcm, and a noiseless 1 Ohm transresistance turns the
 * output current into the voltage that .noise integrates from 100 Hz to 2 kHz.
 * The excess is that noise power over 4 k T gm of a resistor of the same gm.
+* The chosen cell runs at the low-pass current and at the high-pass gm1 and
+* gm2 currents.
 
-.param vcm=0.87 ib_triplet=4.717n ib_split=1.442n ib_stacked=3.46n
+.param vcm=0.82 ib_triplet=4.991n ib_h1=1.640n ib_h2=0.807n ib_split=1.442n ib_stacked=3.46n
 Vdd vdd 0 {vdd}
 Vcm cm 0 {vcm}
 Vd d 0 dc 0 ac 1
@@ -15,6 +17,14 @@ B1 vdd b1 i = ib_triplet * (temper + 273.15) / 300.15
 X1 inp inn o1 b1 vdd 0 gm_triplet
 V1 cm o1 0
 H1 n1 0 V1 1
+Bh1 vdd bh1 i = ib_h1 * (temper + 273.15) / 300.15
+Xh1 inp inn oh1 bh1 vdd 0 gm_triplet
+Vh1 cm oh1 0
+Hh1 nh1 0 Vh1 1
+Bh2 vdd bh2 i = ib_h2 * (temper + 273.15) / 300.15
+Xh2 inp inn oh2 bh2 vdd 0 gm_triplet
+Vh2 cm oh2 0
+Hh2 nh2 0 Vh2 1
 
 * split-tail and stacked forms at the same supply current
 B3 vdd b3 i = ib_split * (temper + 273.15) / 300.15
@@ -37,6 +47,8 @@ ac lin 1 10 10
 let gm1 = abs(i(v1))
 let gm3 = abs(i(v3))
 let gm5 = abs(i(v5))
+let gmh1 = abs(i(vh1))
+let gmh2 = abs(i(vh2))
 noise v(n1) vd lin 400 100 2000
 setplot noise2
 let noise_excess = onoise_total ^ 2 / (op1.kt4 * ac1.gm1 * op1.band)
@@ -49,5 +61,13 @@ noise v(n5) vd lin 400 100 2000
 setplot noise6
 let value = onoise_total ^ 2 / (op1.kt4 * ac1.gm5 * op1.band)
 echo "stacked_noise_excess = $&value"
+noise v(nh1) vd lin 400 100 2000
+setplot noise8
+let value = onoise_total ^ 2 / (op1.kt4 * ac1.gmh1 * op1.band)
+echo "noise_excess_h1 = $&value"
+noise v(nh2) vd lin 400 100 2000
+setplot noise10
+let value = onoise_total ^ 2 / (op1.kt4 * ac1.gmh2 * op1.band)
+echo "noise_excess_h2 = $&value"
 .endc
 .end

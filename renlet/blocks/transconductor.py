@@ -138,6 +138,17 @@ class OffsetTriplet:
         self.bias.tail(net, "tc", "sc", self.offset_tail)
         return net.lines
 
+    def saturated(self) -> list[tuple[str, str, str]]:
+        """Each device that must stay saturated, as its label and the nets above and below it."""
+        return [
+            ("a1", "d1", "sa"), ("a2", "out", "sa"),
+            ("b1", "d1", "sb"), ("b2", "out", "sb"),
+            ("c1", "d1", "sc"), ("c2", "out", "sc"),
+            ("tail_a", "sa", "vss"), ("tail_b", "sb", "vss"), ("tail_c", "sc", "vss"),
+            ("reference", "bias", "vss"),
+            ("load1", "vdd", "d1"), ("load2", "vdd", "out"),
+        ]
+
 
 @dataclass(frozen=True)
 class SplitTail:
@@ -187,6 +198,17 @@ class SplitTail:
         net.composite("pr", self.current_mirror, "g", "pd", "vdd", "vdd")
         return net.lines
 
+    def saturated(self) -> list[tuple[str, str, str]]:
+        """Each device that must stay saturated, as its label and the nets above and below it."""
+        return [
+            ("input1", "d1", "s1"), ("input2", "out", "s2"), ("replica_inputs", "d3", "s3"),
+            ("tail1", "s1", "vss"), ("tail2", "s2", "vss"), ("tail3", "s3", "vss"),
+            ("replica_reference", "pd", "vss"), ("replica", "g", "s3"), ("replica_source", "vdd", "g"),
+            ("reference", "bias", "vss"),
+            ("load1", "vdd", "d1"), ("load2", "vdd", "out"),
+            ("replica_load", "vdd", "d3"), ("replica_mirror", "vdd", "pd"),
+        ]
+
 
 @dataclass(frozen=True)
 class Stacked:
@@ -214,3 +236,12 @@ class Stacked:
         self.bias.draw(net)
         self.bias.tail(net, "t", "t", self.tail)
         return net.lines
+
+    def saturated(self) -> list[tuple[str, str, str]]:
+        """Each device that must stay saturated, as its label and the nets above and below it."""
+        return [
+            ("input1", "d1", "s1"), ("input2", "out", "s2"),
+            ("tail", "t", "vss"), ("reference", "bias", "vss"),
+            ("load1", "vdd", "d1"), ("load2", "vdd", "out"),
+            ("diode1", "s1", "t"),
+        ]
