@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CONFIGS := signoff/primitives.toml signoff/transconductor.toml signoff/follower.toml
+CONFIGS := signoff/primitives.toml signoff/transconductor.toml signoff/follower.toml signoff/bias.toml
 
 .PHONY: all env test views check-layout sizing signoff clean
 

@@ -1,7 +1,7 @@
 Review table
 ============
 
-Each finding of the design review of the architecture has one row here, from the first review (R1 to R9), the second review (S1 to S3), the probes and third review (P1, P2 and F1 to F5) and the probes of the transconductor (P3 and P4). Severity is high where the fault would let a block that misses its specification sign off, medium where a row would fail late and low otherwise, and a row stays open until the step of the plan named in its last column has landed.
+Each finding of the design review of the architecture has one row here, from the first review (R1 to R9), the second review (S1 to S3), the probes and third review (P1, P2 and F1 to F5), the probes of the transconductor (P3 and P4), the probes of the landed cells (Q1 to Q5) and the fourth review (G1 to G6). Severity is high where the fault would let a block that misses its specification sign off, medium where a row would fail late and low otherwise, and a row stays open until the step of the plan named in its last column has landed.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,58 @@ Each finding of the design review of the architecture has one row here, from the
      - medium
      - The factor of 3.5 comes from the split-tail form's current ratio or from bump devices, and noise and current are budgeted from what is measured.
      - In ``signoff run signoff/transconductor.toml`` at step 6 the chosen offset-pair cell reached 90.5 mV of linear range (3.76 times a plain pair) and -40.2 dB of HD3 at its worst corners, met on the schematic, while the split-tail form at the same current reached -28.7 dB. The layout's rows are open.
+   * - Q1, the block does not fit its area
+     - Arrays drawn by the MIM generator at the unit counts of the band-pass measure 183.7 um2 a unit site, at a pitch of 11.48 um by 15.58 um, because every channel between rows carries five met2 buses. Five gm_triplet cells drawn as gallery devices in their own rings take 76,900 um2 with a routing factor of 1.4, and the block comes to about 177,000 um2 against 120,000 um2.
+     - medium
+     - The block is budgeted part by part, with the met2 buses under the MIM plates and one guard ring a transconductor, at the figures of G5. Where a part overruns its budget, the levers are used in a fixed order and the capacitors come last.
+     - At step 7a the sizing study prints an area forecast of the band-pass part by part against the Renlet architecture, section Area, and ``tests/test_sizing.py::test_area_forecast_against_generated_array`` holds one array's forecast within 5 % of a generated array's bounding box. At the same step the MIM generator brings the unit site to 151.3 um2 with its met2 buses in the channel that the top plate's met3 pad already needs, beside the landing row rather than under the plates, and ``signoff run signoff/primitives.toml`` must still end in SIGNOFF PASS. The band-pass area row (step 10) is open.
+   * - Q2, two model sets with two mismatch models
+     - signoff simulates the kit's continuous models, in which mismatch moves only the threshold, while the binned models also vary voff, toxe and nfactor. Over 200 samples (seed 9001) the 3 sigma of gm_triplet's gm is 2.35 % on the continuous set and 4.80 % on the binned set, and on the binned set its gm moves -1.11 % to +1.34 % over 15 corners against +-1 %. The bias branches had been sized from the threshold term alone. This overlaps P4, whose account of the gm_mc miss named voff, a term that only the binned set varies.
+     - high
+     - Rows are signed off on the continuous set. The binned set is a crossing run outside CI whose misses are listed, and the sizing study prints the figures of both sets.
+     - At step 7a the sizing study sizes each bias branch on the continuous set and prints its figure on the binned set beside it, and ``tests/test_sizing_mismatch.py`` holds the predicted sigma of one branch within 15 % of a 200-sample ngspice run on each set. The crossing study on the binned set (step 12) is open.
+   * - Q3, the mismatch row bounded one side
+     - The 3sigma statistic of signoff is the mean plus or minus three sigma, and gm_mc had only a maximum, so its lower side (-2.62 % for gm_triplet) could never fail.
+     - high
+     - The locked gm_mc row bounds both sides at 1.8 %.
+     - The locked ``signoff/transconductor.limits.toml`` bounds gm_mc at -1.8 % and +1.8 %. The row is still missed on the schematic, with the pending row transconductor:spec:gm_mc/schematic, and step 7c either meets it or records three attempts. Open.
+   * - Q4, the cell's distortion was measured at 200 Hz
+     - On the binned models at tt_27 and 104.6 mV peak, the HD2 of gm_triplet rises from -56.6 dB at 100 Hz to -36.8 dB at 1 kHz and its HD3 from -46.6 dB at 200 Hz to -41.5 dB at 1 kHz, while the band-pass THD is measured at 490 Hz.
+     - medium
+     - The cell's HD2 and HD3 are also measured at 490 Hz and 1.2 kHz, and the band-pass THD row decides.
+     - The band-pass thd bench at 11 corners and 40 samples (step 7b) and the cell's HD2 and HD3 at 490 Hz and 1.2 kHz (step 7c). Open.
+   * - Q5, the planted fault has no target
+     - The specification shorts a degeneration device and expects THD to fail, but gm_triplet linearises by offset pairs alone and holds no device in any source path.
+     - medium
+     - The product transconductor holds a real source-degeneration device that carries a large share of the linearisation. Otherwise three recorded attempts keep the fault pending and no release is cut.
+     - The fault short_degeneration against spec:thd of the band-pass (step 7c), with the pending row renlet:fault:short_degeneration. Open.
+   * - G1, a lightly degenerated triplet cannot show the fault
+     - With the triplet the band-pass sits near -54.6 dB of THD, because the network cuts the HD3 of the high-pass gm2 cell by 14.4 dB, so the shorted cell must reach about -25.6 dB. Shorting a triode that carries x = 0.2 moves a cell's HD3 by 4.8 dB, and a probe of three degenerated forms found every single-device short under 6 dB. Every form also missed a row. Diode degeneration left no vcm (a window of -306 mV even with tied bulks), and a triode gave gm from -1.40 % to +1.36 % and an HD3 of -32.6 dB.
+     - medium
+     - The forms tried are listed with their misses in the Renlet architecture, section Degeneration and the planted fault, and three stay open: the folded diode form with tied bulks and folded followers, a servoed triode and a triode sized by a sweep. The next attempt takes one of them, or the record stands in the pending row and no release is cut.
+     - The fault short_degeneration against spec:thd of the band-pass, or its pending row renlet:fault:short_degeneration with three recorded attempts (step 7c). Open.
+   * - G2, a vcm near 1.25 V starves the followers
+     - A five-transistor follower with 20/1 devices at 356 nA and 1.62 V, its input at 1.395 V, keeps 0.7 mV across its diode-side input at sf_0 (3 mV at tt_0), and its output sits 167 mV low. These followers cap vcm near 0.95 V.
+     - medium
+     - A higher vcm is tied to folded followers, whose current, noise and area are budgeted before it is chosen.
+     - At step 7a ``signoff/follower.toml`` holds a headroom row for every saturated device of the followers with the input at vcm +- 170 mV at all 15 corners, 1.62 V included. The sizing study probes the vcm windows of the followers and of the transconductor at 15 corners (``renlet/sizing/window.py``) and centres vcm on their common window. A higher vcm with folded followers belongs to step 7c. Open.
+   * - G3, the high-pass cells are slower than the bench cell
+     - The load mirror's pole scales with current, so gm_triplet's devices at 28.4 nS and 14.2 nS fall 3 dB near 5.9 kHz and 3.0 kHz at tt_27. With each cell's own bandwidth a cascade model moves f_low by +1.6 % and f_high by -1.6 %, which is the whole margin.
+     - high
+     - Each cell is benched at its own current, its devices are scaled for the bandwidth, and the network carries what remains.
+     - At step 7a the transconductor benches run the cell at the three currents of the band-pass (4.991 nA, 1.640 nA and 0.807 nA of bias for 86.83 nS, 29.31 nS and 14.65 nS), with rows of the project's own in ``signoff/transconductor.own.toml``. The sizing study puts each cell's input capacitance and gm bandwidth into its network, recentres the sections and prints what they cost. The band-pass ac rows (step 7b) are open.
+   * - G4, the headroom row took too small a swing
+     - The low-pass nodes swing 1/0.864 of the output, which is 168 mV peak at 290 mVpp, while the headroom row took vcm +- 145 mV. At vcm 0.87 V the triplet's device b1 keeps 104.5 mV at sf_0 and 1.62 V while its tails keep 291.6 mV. The 1 % THD search, predicted from the cubic term, would start far past clipping.
+     - medium
+     - Headroom rows take vcm +- 170 mV and vcm is centred on the chosen cell's window. The 1 % search starts at the smaller of its prediction and 290 mVpp and bisects by count, with at most 5 transients.
+     - At step 7a the locked headroom row takes vcm +- 170 mV and ``benches/transconductor/op.sp`` follows it. The dr bench's 1 % search and its method check (step 7b) are open.
+   * - G5, the MIM site cannot reach the rule limit
+     - Each top plate drops through a met3 pad that keeps 1.34 um from every plate (capm.11), and no via2 may come within 0.1 um of a plate, so a site takes at least 151.3 um2 and the arrays about 58,000 um2 rather than the 52,000 um2 of Q1.
+     - medium
+     - The area budget gives the MIM arrays 58,000 um2 and the block 108,000 um2.
+     - At step 7a the sizing study's MIM forecast uses the pitch of the generator (11.48 um by 13.18 um, 151.3 um2 a site), held against a generated array by the test of Q1. With the low-pass drawn as 89 and 32 units the two arrays forecast 59,302 um2 against 58,000 um2, and the whole block 150,037 um2 against the 120,000 um2 limit, mostly from the bias branches and the transconductors (doc/sizing.md, section Area forecast). Open. The band-pass area row (step 10) is open.
+   * - G6, narrow devices match worse than their area says
+     - The kit multiplies the threshold shift of nfet_01v8 by 0.035 x 7 / W + 0.965, which is 1.55 at 0.42 um. A 0.42/20 device gave sigma(Vgs) 1.84 mV against 1.16 mV from area alone, so a strong-inversion branch needs about 150 um2 a device and the 0.8 nA branch about 615 um2.
+     - medium
+     - The sizing study carries the width factor and prefers a shared gate line.
+     - At step 7a ``renlet/sizing/mismatch.py`` carries the kit's width factor for the threshold shift of nfet_01v8, and ``tests/test_sizing_mismatch.py`` holds it with the same 200-sample runs as Q2. The binned set's misses of the weak-inversion branches are listed in signoff/pending.

@@ -1,14 +1,18 @@
 # Sizing study checks
 
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from renlet.sizing import analysis, budget, kitdata, probe, report, study, thesis
+from renlet.blocks.transconductor import OffsetTriplet
+from renlet.primitives.mim import MimArray
+from renlet.primitives.mos import FingeredMos
+from renlet.sizing import analysis, area, bandpass, budget, kitdata, probe, report, study, thesis, window
 from renlet.sizing.__main__ import main
-from renlet.sizing.network import BOLTZMANN, IDEAL_GM, Capacitor, Conductor, Network, Transconductor
+from renlet.sizing.network import BOLTZMANN, IDEAL_GM, Capacitor, Conductor, Network, Transconductor, corners
 from renlet.sizing.targets import SizingError, Targets, parse_setting
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -125,15 +129,82 @@ def test_spread_refuses_swapped_cap_corners():
 # Transconductors
 def test_section_gm_by_hand(result):
     sections, caps = result["sections"], result["capacitors"]
-    by_hand = 2 * math.pi * sections.f_low_pass * caps["c2_low"] * math.sqrt(2)
+    c2 = caps["c2_low"] + caps["drawn"].c_y
+    by_hand = 2 * math.pi * sections.f_low_pass * math.sqrt(caps["c1_low"] * c2)
     print(f"low-pass gm {result['ideal_gm']['gm_low']} S against {by_hand} S")
     assert result["ideal_gm"]["gm_low"] == pytest.approx(by_hand, rel=1e-9)
 
-    # 2 pi 1139.1 Hz x 39 x 206.045 fF x sqrt 2 = 81.33 nS
-    assert caps["c2_low"] == pytest.approx(39 * 206.045e-15, rel=1e-6)
-    assert result["ideal_gm"]["gm_low"] == pytest.approx(81.33e-9, rel=1e-3)
+    # 89 and 32 units of 206.045 fF with 1.416 pF on y: 2 pi 1139.1 Hz sqrt(18.338 pF x 8.009 pF) = 86.74 nS
+    assert caps["c1_units"] == 89 and caps["c2_units"] == 32
+    assert caps["c2_low"] == pytest.approx(32 * 206.045e-15, rel=1e-6)
+    assert result["ideal_gm"]["gm_low"] == pytest.approx(86.74e-9, rel=1e-3)
     assert result["ideal_gm"]["gm1_high"] == pytest.approx(2 * math.pi * sections.f_high_pass * caps["c_high"] * math.sqrt(2), rel=1e-9)
     assert result["ideal_gm"]["gm2_high"] == pytest.approx(result["ideal_gm"]["gm1_high"] / 2, rel=1e-12)
+
+
+def test_low_pass_units_restore_q():
+    # Q read from the section's own response: |H| at f0 is Q for a second-order low-pass
+    unit, cin = 206.045e-15, 0.708e-12
+    drawn = bandpass.low_pass_units(39, unit, cin)
+    print(drawn)
+    gm = 80e-9
+    net = Network(output="y1")
+    net.add(Transconductor("gm1L", "in", "x1", "x1", gm))
+    net.add(Transconductor("gm2La", "x1", "y1", "y1", gm))
+    net.add(Transconductor("gm2Lb", "y1", "x1", "x1", gm))
+    net.add(Capacitor("C1L", "x1", "o1", drawn.c1_units * unit))
+    net.add(Capacitor("C2L", "y1", "0", drawn.c2_units * unit + drawn.c_y))
+    net.add(Capacitor("Cx", "x1", "0", drawn.c_x))
+    net.add(Transconductor("F1", "y1", "o1", "o1", IDEAL_GM))
+    f0 = gm / (2 * math.pi * math.sqrt((drawn.c2_units * unit + drawn.c_y) * (drawn.c1_units * unit + drawn.c_x)))
+    assert abs(net.response([f0])[0]) == pytest.approx(drawn.q, rel=1e-6)
+    assert drawn.q == pytest.approx(1 / math.sqrt(2), abs=0.005)
+
+    # Without the cells the plan's 2:1 comes back, and a capacitance past C2 is refused
+    assert bandpass.low_pass_units(39, unit, 0.0) == bandpass.LowPassUnits(78, 39, 0.0, 0.0, pytest.approx(1 / math.sqrt(2)))
+    with pytest.raises(SizingError):
+        bandpass.low_pass_units(3, unit, 0.71e-12)
+    with pytest.raises(SizingError):
+        bandpass.low_pass_units(39.0, unit, 0.71e-12)
+
+
+def test_gm_pole_in_the_network():
+    # One cell into a conductance equal to its gm: the gain falls 3 dB more at the pole than at DC
+    net = Network(output="o")
+    net.add(Transconductor("cell", "in", "0", "o", 1e-6, pole=1e3))
+    net.add(Conductor("load", "o", "0", 1e-6, noisy=False))
+    low, at_pole = (abs(value) for value in net.response([1.0, 1e3]))
+    assert low == pytest.approx(1.0, rel=1e-5)
+    assert 20 * math.log10(at_pole / low) == pytest.approx(-3.0103, abs=1e-3)
+    with pytest.raises(SizingError):
+        Network().add(Transconductor("cell", "in", "0", "o", 1e-6, pole=0.0))
+
+
+def test_sensitivity_against_a_perturbed_solve(result):
+    # A 3 % step of the high-pass gm2 cell's current, solved again, against the finite difference
+    design, f_mid = result["design"], result.targets.f_mid
+    base = corners(bandpass.gm_c_cascade(design), f_mid)
+    moved = corners(bandpass.gm_c_cascade(design.branch("gm2H", 1.03)), f_mid)
+    low, high = result["sensitivities"]["gm2H"]
+    print(f"gm2H: f_low {math.log(moved.f_low / base.f_low) / math.log(1.03):.4f} against {low:.4f}")
+    assert math.log(moved.f_low / base.f_low) == pytest.approx(low * math.log(1.03), rel=0.02)
+    assert math.log(moved.f_high / base.f_high) == pytest.approx(high * math.log(1.03), rel=0.05)
+    for column in (0, 1):
+        assert sum(value[column] for value in result["sensitivities"].values()) == pytest.approx(1.0, abs=0.05)
+    with pytest.raises(SizingError):
+        design.branch("gm9", 1.01)
+    with pytest.raises(SizingError):
+        design.branch("gm2H", -1.0)
+
+
+def test_cell_cost_ends_at_the_design(result):
+    both = result["cells"]["cases"]["both"]
+    design, ideal = result["design"], result["cells"]["ideal"]
+    assert both["low"] == pytest.approx(design.gm_low / ideal.gm_low, rel=1e-6)
+    assert both["after"].gain_mid_db == pytest.approx(result["nominal"].gain_mid_db, abs=1e-6)
+    ideal_corners = result["cells"]["ideal_corners"]
+    assert result["cells"]["cases"]["input capacitance"]["before"].f_high < ideal_corners.f_high
+    assert result["cells"]["cases"]["gm bandwidth"]["before"].f_high > ideal_corners.f_high
 
 
 def low_pass_section(gm, ratio):
@@ -176,20 +247,42 @@ def test_output_buffer_outside_loops(result):
 
 # Bias
 def test_bias_current_by_hand():
-    # 2 x 1.213 x 25.852 mV x 3.5 x 82.17 nS = 18.04 nA, and 2 x 1.5 x 25.852 mV x 3.77 uS = 0.292 uA
-    assert analysis.transconductor_current(82.17e-9, 1.213, UT27, 3.5) == pytest.approx(18.04e-9, rel=1e-3)
+    # Centre pair 2 tail units at 1/2, offset pairs 3 units each at 2 x 11 / 144: (1 + 0.9167) / 8 = 0.23958
+    assert analysis.triplet_efficiency(OffsetTriplet()) == pytest.approx(0.239583, rel=1e-5)
+    assert analysis.triplet_tail_units(OffsetTriplet()) == 8
+    # A plain pair (offset 1 everywhere) gives 1/2
+    assert analysis.triplet_efficiency(replace(OffsetTriplet(), offset=2, centre_tail=1, offset_tail=1)) == pytest.approx((0.5 + 2 * 4 / 9) / 3)
     assert analysis.follower_current(3.77e-6, 1.5, UT27) == pytest.approx(0.2924e-6, rel=1e-3)
     assert analysis.linear_range(1.213, UT27, 3.5) == pytest.approx(0.2195, abs=5e-4)
     for bad in (-82e-9, 0.0, math.nan, True):
         with pytest.raises(SizingError):
-            analysis.transconductor_current(bad, 1.213, UT27, 3.5)
+            analysis.follower_current(bad, 1.213, UT27)
 
 
 def test_bias_currents_of_the_study(result):
     bias, design = result["bias"], result["design"]
-    expected = 2 * bias["n_cell"] * bias["thermal"] * result.targets.linearisation * design.gm_low
-    assert bias["currents"]["gm1L"] == pytest.approx(expected, rel=1e-9)
+    # Between the measured 1.630 nA for 29.124 nS and 4.717 nA for 82.177 nS, straight in log-log
+    slope = math.log(4.717 / 1.630) / math.log(82.177 / 29.124)
+    pin = 4.717e-9 * (design.gm_low / 82.177e-9) ** slope
+    assert bias["pins"]["gm1L"] == pytest.approx(pin, rel=1e-9)
+    assert bias["currents"]["gm1L"] == pytest.approx(pin * 11 / 3, rel=1e-9)
+    assert bias["pins"]["F3"] == pytest.approx(bias["tails"]["F3"] / 4, rel=1e-12)
     assert bias["total"] < 5e-6
+
+
+def test_cell_table_by_hand():
+    table = ((1e-9, 10.0), (4e-9, 40.0), (8e-9, 40.0))
+    assert bandpass.along(2e-9, table) == pytest.approx(20.0)
+    assert bandpass.along(6e-9, table[::-1]) == pytest.approx(40.0)
+    assert bandpass.along(0.5e-9, table) == pytest.approx(5.0)
+    assert bandpass.along(16e-9, table) == pytest.approx(40.0)
+    for bad in ((), ((1e-9, 10.0),), ((1e-9, -1.0), (2e-9, 3.0))):
+        with pytest.raises(SizingError):
+            bandpass.along(2e-9, bad)
+    with pytest.raises(SizingError):
+        Targets().changed(cell_gm=(14.8e-9, 29.1e-9))
+    with pytest.raises(SizingError):
+        Targets().changed(cell_gm=(29.1e-9, 14.8e-9, 82.2e-9))
 
 
 def test_mirror_branch_error():
@@ -262,7 +355,7 @@ def test_noise_budget(result):
     swing = result.targets.full_swing_vpp / (2 * math.sqrt(2))
     assert noise["dr"] == pytest.approx(20 * math.log10(swing / noise["gm_c"]), rel=1e-12)
     assert noise["needed_vpp"] == pytest.approx(10 ** 2.5 * noise["gm_c"] * 2 * math.sqrt(2), rel=1e-12)
-    assert noise["excess"] == pytest.approx(2 * result["bias"]["n_cell"] * 3.5, rel=1e-12)
+    assert noise["excess"] == pytest.approx(8.51, rel=1e-12)
     assert noise["gm_c"] > noise["resistor"]
 
 
@@ -275,6 +368,45 @@ def test_noise_refuses_bad_band():
 
 
 # vcm window
+def made_window(corner, low, high):
+    if low is None:
+        return window.Window(corner, None, None, "", "", -0.02, 0.9, "b1", 0)
+    return window.Window(corner, low, high, "tail_a", "b1", 0.2, (low + high) / 2, "b1", 1)
+
+
+def test_vcm_at_the_centre_of_the_common_window():
+    # Cell a allows 0.80 V to 0.95 V, cell b 0.76 V to 0.94 V: common 0.80 V to 0.94 V, centre 0.87 V
+    probed = {"a": {"tt_27": made_window("tt_27", 0.80, 0.95)}, "b": {"sf_0": made_window("sf_0", 0.76, 0.94)}}
+    every, vcm, slack = study.choose_vcm(probed)
+    print(every.describe())
+    assert (every.low, every.high) == (0.80, 0.94)
+    assert every.low_corner == "a at tt_27" and every.high_corner == "b at sf_0"
+    assert vcm == pytest.approx(0.87)
+    assert slack == pytest.approx(0.07)
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["narrow_first", "narrow_last"])
+def test_vcm_takes_the_worst_cell(order):
+    windows = [("a", made_window("ss_0", 0.70, 1.10)), ("b", made_window("fs_0_1v62", 0.78, 0.90))]
+    probed = dict(windows if order == 0 else windows[::-1])
+    probed = {name: {found.corner: found} for name, found in probed.items()}
+    every, vcm, _ = study.choose_vcm(probed)
+    assert (every.low, every.high) == (0.78, 0.90)
+    assert vcm == pytest.approx(0.84)
+
+
+def test_vcm_window_just_closed():
+    # Just open at 1 mV, then closed by 1 mV, then empty at one corner
+    assert study.choose_vcm({"a": {"x": made_window("x", 0.80, 0.90)}, "b": {"y": made_window("y", 0.899, 1.0)}})[1] is not None
+    for probed in ({"a": {"x": made_window("x", 0.80, 0.90)}, "b": {"y": made_window("y", 0.901, 1.0)}},
+                   {"a": {"x": made_window("x", 0.80, 0.90)}, "b": {"y": made_window("y", None, None)}}):
+        every, vcm, slack = study.choose_vcm(probed)
+        print(every.describe())
+        assert every.empty and vcm is None and slack is None
+    with pytest.raises(SizingError):
+        study.choose_vcm({})
+
+
 def synthetic(name, vt, vdd, celsius=27.0):
     """A corner whose nfet source sits at (Vg - vt) / 1.2 - 30 mV per octave of current above 1 nA."""
     gate = np.arange(0.2, 1.7001, 0.005)
@@ -286,39 +418,6 @@ def synthetic(name, vt, vdd, celsius=27.0):
                              {"input": sources, "follower_input": sources},
                              {"load": diodes, "follower_load": diodes},
                              {"input": grid, "follower_input": grid, "load": grid, "follower_load": grid})
-
-
-def window_of(corners):
-    currents = {name: 4e-9 for name in study.TRANSCONDUCTORS + study.FOLLOWERS}
-    amplitudes = {name: 0.0 for name in study.TRANSCONDUCTORS}
-    return study.headroom(Targets(), {corner.corner: corner for corner in corners}, currents, amplitudes, 0.22)
-
-
-def test_vcm_window():
-    # Tails: 1.2 (0.1 + 0.03) + 0.4 + 0.145 = 0.701 V. Inputs: 1.2 (1.8 - 0.83 - 0.1 + 0.03) + 0.4 - 0.145 = 1.335 V
-    room = window_of([synthetic("a", 0.40, 1.8)])
-    print(f"window {room['low']} V to {room['high']} V")
-    assert room["low"] == pytest.approx(0.701, abs=1e-6)
-    assert room["high"] == pytest.approx(1.335, abs=1e-6)
-    assert room["low"] < room["vcm"] < room["high"]
-
-
-@pytest.mark.parametrize("order", [0, 1], ids=["slow_first", "slow_last"])
-def test_vcm_window_takes_the_worst_corner(order):
-    # The second corner raises the tails' bound to 0.751 V and, at 1.62 V, lowers the inputs' bound to 1.169 V
-    probes = [synthetic("a", 0.40, 1.8), synthetic("b", 0.45, 1.62)]
-    room = window_of(probes if order == 0 else probes[::-1])
-    assert room["low"] == pytest.approx(0.751, abs=1e-6)
-    assert room["high"] == pytest.approx(1.169, abs=1e-6)
-    assert room["low_at"].endswith("at b") and room["high_at"].endswith("at b")
-
-
-def test_vcm_window_just_closed():
-    # The inputs allow 1.2 (vdd - 0.9) + 0.255 V against 0.701 V at the tails, so the window shuts at vdd = 1.2717 V
-    assert window_of([synthetic("a", 0.40, 1.275)])["vcm"] is not None
-    closed = window_of([synthetic("a", 0.40, 1.27)])
-    print(f"closed window {closed['low']} V to {closed['high']} V")
-    assert closed["vcm"] is None
 
 
 def test_probe_refuses_garbled_output():
@@ -376,6 +475,33 @@ def test_settings_refuse_garbled_text(text):
         Targets().changed(**parse_setting(text, Targets()))
 
 
+def test_empty_target_is_named():
+    with pytest.raises(SizingError) as caught:
+        parse_setting("=1", Targets())
+    print(caught.value)
+    assert "empty" in str(caught.value)
+
+
+@pytest.mark.parametrize("text, expected", [("39", 39), ("39.0", 39), (" 40.000 ", 40)])
+def test_unit_count_with_a_zero_fraction(text, expected):
+    assert parse_setting(f"lp_c2_units={text}", Targets()) == {"lp_c2_units": expected}
+
+
+@pytest.mark.parametrize("text, words", [("39.5", "not a whole number"), ("inf", "not a whole number"), ("abc", "not a number")])
+def test_unit_count_refuses_a_fraction(text, words):
+    with pytest.raises(SizingError) as caught:
+        parse_setting(f"lp_c2_units={text}", Targets())
+    print(caught.value)
+    assert words in str(caught.value)
+
+
+def test_thesis_raises_the_study_error():
+    with pytest.raises(SizingError):
+        thesis.band_pass(1200.0, 200.0)
+    with pytest.raises(SizingError):
+        thesis.rc_corner(-12e3, 10e-9)
+
+
 def test_command_line_fails_on_a_bad_target(tmp_path, capsys):
     assert main(["--set", "lp_c2_units=-39", "--out", str(tmp_path / "sizing.md"), "--work", str(tmp_path)]) == 1
     assert "lp_c2_units" in capsys.readouterr().err
@@ -409,3 +535,41 @@ def test_report_is_current(result):
     rebuilt = report.markdown(result, [])
     assert committed.splitlines()[0] == f"<!-- Generated by {report.GENERATOR}; do not edit. -->"
     assert rebuilt == committed, "doc/sizing.md differs from the study; run python -m renlet.sizing"
+
+
+# Area
+@pytest.mark.parametrize("counts", [(89, 32), (78, 78), (8, 8)], ids=["low_pass", "high_pass", "gallery"])
+def test_area_forecast_against_generated_array(counts):
+    array = MimArray("10", "10", counts)
+    x0, y0, x1, y1 = array.layout().bbox()
+    drawn = (x1 - x0) * (y1 - y0) / 1e6
+    forecast = area.mim_area(array)
+    print(f"{array.name}: forecast {forecast:.0f} um2 against {drawn:.0f} um2 drawn")
+    assert forecast == pytest.approx(drawn, rel=0.05)
+
+
+def test_cell_area_by_hand():
+    # One 2/8 nfet of 22 fingers: its own drawn box times the routing factor, with one ring around the square
+    x0, y0, x1, y1 = FingeredMos("nfet_01v8", "2", "8", 22).layout().bbox()
+    devices = (x1 - x0) * (y1 - y0) / 1e6
+
+    class One:
+        name = "one"
+
+        def spice_lines(self):
+            return ["XM1 d g s b sky130_fd_pr__nfet_01v8 W=2 L=8 mult=22 m=22"]
+
+    found = area.cell_area(One())
+    side = math.sqrt(devices * area.ROUTING)
+    ring = (side + 1.2 + 0.82) ** 2 - side**2
+    assert found.devices == pytest.approx(devices)
+    assert found.total == pytest.approx(devices * area.ROUTING + ring, rel=1e-6)
+
+    class Garbled(One):
+        def spice_lines(self):
+            return ["XM1 d g s b sky130_fd_pr__nfet_01v8 W=2 L=8 mult=2 m=22"]
+
+    with pytest.raises(SizingError):
+        area.cell_area(Garbled())
+    with pytest.raises(SizingError):
+        area.forecast([], [One()], [One()], [One()])

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from ..emit import spice
+from .bias import BiasBranches
 from .follower import FOLLOWERS
 from .transconductor import OffsetTriplet, SplitTail, Stacked
 
@@ -19,6 +20,7 @@ TRANSCONDUCTORS = [OffsetTriplet(), SplitTail(), Stacked()]
 GROUPS = {
     "transconductor": TRANSCONDUCTORS,
     "follower": FOLLOWERS,
+    "bias": [BiasBranches()],
 }
 
 

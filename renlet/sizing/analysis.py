@@ -15,12 +15,6 @@ def _positive(**values):
             raise SizingError(f"{name} must be a positive number, got {value!r}")
 
 
-def transconductor_current(gm: float, slope: float, thermal: float, linearisation: float) -> float:
-    """Total tail current of a linearised weak-inversion pair: Gm = I / (2 n UT L)."""
-    _positive(gm=gm, slope=slope, thermal=thermal, linearisation=linearisation)
-    return 2 * slope * thermal * linearisation * gm
-
-
 def follower_current(gm: float, slope: float, thermal: float) -> float:
     """Tail current of a five-transistor follower whose input pair sits in weak inversion."""
     _positive(gm=gm, slope=slope, thermal=thermal)
@@ -101,3 +95,20 @@ def third_harmonic(network: Network, frequency: float, output_peak: float, scale
     if not amplitude:
         raise SizingError("no transconductor of the network was given a linear range")
     return Distortion(abs(third) / output_peak, amplitude, own, share)
+
+
+def triplet_tail_units(cell) -> int:
+    """Tail units of an offset-pair triplet: the centre tail and two offset tails."""
+    return cell.centre_tail + 2 * cell.offset_tail
+
+
+def triplet_efficiency(cell) -> float:
+    """k of gm = k I / (n UT) for an offset-pair triplet, I its total tail current, at zero input.
+
+    A weak-inversion pair whose sides differ in size by r gives d(I1 - I2)/dv = 2 r / (1 + r)^2 I / (n UT)
+    at zero input, so the centre pair gives 1/2 of its tail and each offset pair 2 r / (1 + r)^2 of its own.
+    """
+    ratio = cell.offset
+    pairs = [(cell.centre_tail, 1.0), (cell.offset_tail, ratio), (cell.offset_tail, ratio)]
+    total = sum(tail for tail, _ in pairs)
+    return sum(tail * 2 * r / (1 + r) ** 2 for tail, r in pairs) / total

@@ -10,6 +10,9 @@ from .targets import SizingError
 
 SQRT2 = math.sqrt(2.0)
 
+# Transconductors of the gm-C band-pass, in the order of the signal
+CELLS = ("gm1L", "gm2La", "gm2Lb", "gm1H", "gm2H")
+
 
 @dataclass(frozen=True)
 class Sections:
@@ -82,6 +85,17 @@ class Design:
     excess: float = 0.0
     follower_excess: float = 0.0
     celsius: float = 27.0
+    poles: tuple[tuple[float, float], ...] = ()
+    input_caps: tuple[tuple[float, float], ...] = ()
+    currents: tuple[tuple[str, float], ...] = ()
+
+    def branch(self, name: str, factor: float) -> "Design":
+        """The same design with one cell's current, so its gm and pole, scaled."""
+        if name not in CELLS:
+            raise SizingError(f"no transconductor named {name}")
+        if not factor > 0 or not math.isfinite(factor):
+            raise SizingError(f"a current factor must be positive and finite, got {factor}")
+        return replace(self, currents=(*self.currents, (name, factor)))
 
     def scaled(self, low: float = 1.0, high: float = 1.0, capacitors: float = 1.0, reference: float = 1.0) -> "Design":
         """The same design with section gm, every MIM capacitor and every bias current scaled."""
@@ -103,10 +117,20 @@ def gm_c_cascade(design: Design) -> Network:
     f_low, f_high, f_out = d.follower_gm
     net = Network(output="out", celsius=d.celsius)
 
+    # Each cell drives its minus input, and its pole and input capacitance follow its gm
+    def cell(name, plus, minus, gm):
+        gm *= math.prod(factor for branch, factor in d.currents if branch == name)
+        pole = along(gm, d.poles) if d.poles else math.inf
+        net.add(Transconductor(name, plus, minus, minus, gm, go(gm), d.excess, pole))
+        if d.input_caps:
+            for side, node in (("p", plus), ("n", minus)):
+                if node not in (SOURCE, "0"):
+                    net.add(Capacitor(f"Cin_{name}_{side}", node, "0", along(gm, d.input_caps)))
+
     # Low-pass section
-    net.add(Transconductor("gm1L", SOURCE, "x1", "x1", d.gm_low, go(d.gm_low), d.excess))
-    net.add(Transconductor("gm2La", "x1", "y1", "y1", d.gm_low, go(d.gm_low), d.excess))
-    net.add(Transconductor("gm2Lb", "y1", "x1", "x1", d.gm_low, go(d.gm_low), d.excess))
+    cell("gm1L", SOURCE, "x1", d.gm_low)
+    cell("gm2La", "x1", "y1", d.gm_low)
+    cell("gm2Lb", "y1", "x1", d.gm_low)
     net.add(Capacitor("C1L", "x1", "o1", d.c1_low))
     net.add(Capacitor("C2L", "y1", "0", d.c2_low))
     net.add(Transconductor("F1", "y1", "o1", "o1", f_low, f_low / d.follower_gain, d.follower_excess))
@@ -115,8 +139,8 @@ def gm_c_cascade(design: Design) -> Network:
     # High-pass section
     net.add(Capacitor("C1H", "o1", "x2", d.c_high))
     net.add(Capacitor("C2H", "x2", "y2", d.c_high))
-    net.add(Transconductor("gm1H", "o2", "x2", "x2", d.gm1_high, go(d.gm1_high), d.excess))
-    net.add(Transconductor("gm2H", "0", "y2", "y2", d.gm2_high, go(d.gm2_high), d.excess))
+    cell("gm1H", "o2", "x2", d.gm1_high)
+    cell("gm2H", "0", "y2", d.gm2_high)
     net.add(Transconductor("F2", "y2", "o2", "o2", f_high, f_high / d.follower_gain, d.follower_excess))
     net.add(Capacitor("CwH", "o2", "0", d.wiring_c))
 
@@ -140,3 +164,49 @@ def calibrate(design: Design, f_low: float, f_high: float, f_mid: float) -> tupl
         if abs(found.f_high / f_high - 1) < 1e-9 and abs(found.f_low / f_low - 1) < 1e-9:
             return design.scaled(low, high), low, high
     raise SizingError("gm calibration did not converge in 60 steps")
+
+
+@dataclass(frozen=True)
+class LowPassUnits:
+    """Whole MIM units of the low-pass capacitors with the cells' input capacitance counted."""
+
+    c1_units: int
+    c2_units: int
+    c_x: float
+    c_y: float
+    q: float
+
+
+def low_pass_units(c2_units: int, unit: float, input_c: float) -> LowPassUnits:
+    """C1 and C2 units that keep Q = 0.7071 with three cell inputs on x and two on y.
+
+    With C2' = C2 + Cy and Cx from x to ground, the unity-gain section has
+    Q = sqrt(C2' (C1 + Cx)) / (Cx + 2 C2'), so C1 = (Cx + 2 C2')^2 / (2 C2') - Cx.
+    """
+    if not unit > 0 or not input_c >= 0 or not math.isfinite(input_c):
+        raise SizingError(f"unit {unit} F and input capacitance {input_c} F must be positive and finite")
+    if isinstance(c2_units, bool) or not isinstance(c2_units, int) or c2_units < 1:
+        raise SizingError(f"C2 must be a whole number of units, got {c2_units!r}")
+    c_x, c_y = 3 * input_c, 2 * input_c
+    drawn_c2 = round((c2_units * unit - c_y) / unit)
+    if drawn_c2 < 1:
+        raise SizingError(f"the cells' {c_y * 1e12:.2f} pF on y exceed C2 of {c2_units} units")
+    c2 = drawn_c2 * unit + c_y
+    drawn_c1 = round(((c_x + 2 * c2) ** 2 / (2 * c2) - c_x) / unit)
+    q = math.sqrt(c2 * (drawn_c1 * unit + c_x)) / (c_x + 2 * c2)
+    return LowPassUnits(drawn_c1, drawn_c2, c_x, c_y, q)
+
+
+def along(gm: float, table: tuple[tuple[float, float], ...]) -> float:
+    """A cell figure at a gm, straight in log-log between the measured points and beyond the ends."""
+    if len(table) < 2:
+        raise SizingError("a cell table needs two or more points")
+    points = sorted(table)
+    if not gm > 0 or any(not (x > 0 and y > 0) for x, y in points):
+        raise SizingError(f"gm {gm} S and every table point must be positive")
+    index = 0
+    while index < len(points) - 2 and gm > points[index + 1][0]:
+        index += 1
+    (x0, y0), (x1, y1) = points[index], points[index + 1]
+    slope = math.log(y1 / y0) / math.log(x1 / x0)
+    return y0 * (gm / x0) ** slope

@@ -33,6 +33,11 @@ class Transconductor:
     gm: float
     go: float = 0.0
     excess: float = 0.0
+    pole: float = math.inf
+
+    def at(self, frequency: float) -> complex:
+        """gm at a frequency, falling as one pole."""
+        return self.gm / (1 + 1j * frequency / self.pole)
 
 
 @dataclass(frozen=True)
@@ -66,6 +71,8 @@ class Network:
             raise SizingError(f"{element.name}: a capacitor must be larger than zero, got {element.c} F")
         if isinstance(element, Transconductor) and element.gm <= 0:
             raise SizingError(f"{element.name}: gm must be larger than zero, got {element.gm} S")
+        if isinstance(element, Transconductor) and not element.pole > 0:
+            raise SizingError(f"{element.name}: the gm pole must be larger than zero, got {element.pole} Hz")
         if isinstance(element, Conductor) and element.g <= 0:
             raise SizingError(f"{element.name}: a conductance must be larger than zero, got {element.g} S")
         self.elements.append(element)
@@ -117,11 +124,12 @@ class Network:
                     raise SizingError(f"{element.name}: output {element.out} must be a network node")
                 row = index[element.out]
                 matrix[row, row] += element.go
+                gm = element.at(frequency)
                 for node, sign in ((element.plus, 1), (element.minus, -1)):
                     if node in index:
-                        matrix[row, index[node]] -= sign * element.gm
+                        matrix[row, index[node]] -= sign * gm
                     elif node == SOURCE:
-                        drive[row] += sign * element.gm
+                        drive[row] += sign * gm
         return nodes, index, matrix, drive
 
     def response(self, frequencies, node: str | None = None) -> np.ndarray:
@@ -194,7 +202,7 @@ def _terminals(element) -> tuple[str, ...]:
 
 def _values(element) -> list[float]:
     if isinstance(element, Transconductor):
-        return [element.gm, element.go, element.excess]
+        return [element.gm, element.go, element.excess] + ([element.pole] if math.isfinite(element.pole) else [])
     if isinstance(element, Capacitor):
         return [element.c]
     return [element.g]

@@ -4,7 +4,8 @@ from __future__ import annotations
 
 import math
 
-from .study import FOLLOWERS, TRANSCONDUCTORS, Study
+from . import area
+from .study import FOLLOWERS, SENSITIVITY_STEP, TRANSCONDUCTORS, Study
 
 GENERATOR = "python -m renlet.sizing"
 
@@ -53,12 +54,12 @@ def markdown(study: Study, settings: list[str]) -> str:
         ["Section frequencies", f"low-pass {s['sections'].f_low_pass:.1f} Hz, high-pass {s['sections'].f_high_pass:.1f} Hz (Butterworth, ideal)"],
         ["Nominal corners", f"{s['nominal'].f_low:.1f} Hz and {s['nominal'].f_high:.1f} Hz"],
         ["Midband gain", f"{s['nominal'].gain_mid_db:.2f} dB at {t.f_mid} Hz, rated load on vout"],
-        ["Capacitors", f"low-pass C1 {caps['c1_low'] * 1e12:.2f} pF, C2 {caps['c2_low'] * 1e12:.2f} pF; high-pass C1 = C2 = {caps['c_high'] * 1e12:.2f} pF"],
+        ["Capacitors", f"low-pass C1 {caps['c1_low'] * 1e12:.2f} pF, C2 {caps['c2_low'] * 1e12:.2f} pF; high-pass C1 = C2 = {caps['c_high'] * 1e12:.2f} pF (MIM only)"],
         ["MIM units", f"{caps['units']} units of {t.mim_unit_um:g} um, {caps['units'] * s['mim']['unit']['cap_nom'] * 1e12:.1f} pF"],
         ["Transconductances", f"low-pass {d.gm_low * 1e9:.2f} nS (three cells), high-pass {d.gm1_high * 1e9:.2f} nS and {d.gm2_high * 1e9:.2f} nS"],
         ["PTAT reference I27", f"{t.reference_current * 1e9:.1f} nA at 27 C"],
         ["Supply current", f"{bias['total'] * 1e6:.3f} uA at 27 C, reference included"],
-        ["vcm", f"{vcm}, window {room['low']:.3f} V to {room['high']:.3f} V"],
+        ["vcm", f"{vcm}, " + (f"window {room['common'].low:.3f} V to {room['common'].high:.3f} V" if room["vcm"] is not None else room["common"].describe())],
         ["Output noise", f"{noise['gm_c'] * 1e6:.1f} uV rms, {t.noise_band[0]:g} Hz to {t.noise_band[1]:g} Hz"],
         ["Dynamic range", f"{noise['dr']:.1f} dB at 1 % THD and {t.full_swing_vpp * 1e3:.0f} mVpp"],
         ["Filter HD3", f"{_db(lin['distortion'].hd3):.1f} dB at {t.thd_swing_vpp * 1e3:.0f} mVpp (target {lin['thd_target']:.1f} dB)"],
@@ -120,17 +121,26 @@ def markdown(study: Study, settings: list[str]) -> str:
     # Sections and transconductors
     ideal_gm = s["ideal_gm"]
     scale_low, scale_high = s["calibration"]
+    drawn = caps["drawn"]
     out += ["## Sections, capacitors and transconductors", "",
-            f"The low-pass uses gm1 = gm2 and C1 = 2 C2, and its floating R2 is two transconductors, one driving each "
-            f"end. The high-pass uses C1 = C2 and gm2 = gm1 / 2. The capacitors are whole numbers of MIM units, and "
-            f"each section's gm then follows from f = gm / (2 pi sqrt(C1 C2)) in the low-pass and "
-            f"f = sqrt(gm1 gm2) / (2 pi C) in the high-pass. Each transconductor has gm/go = {t.gm_over_go:g}, and each "
-            f"follower is a five-transistor OTA with a gain of {t.follower_gain:g} and a gain-bandwidth of "
-            f"{t.follower_gbw / 1e3:g} kHz into the capacitors on its output. With these in the network, the section gm "
-            f"must move by {scale_low - 1:+.2%} (low-pass) and {scale_high - 1:+.2%} (high-pass) to hold the nominal corners.", ""]
+            f"The low-pass uses gm1 = gm2 and its floating R2 is two transconductors, one driving each end. The "
+            f"high-pass uses C1 = C2 and gm2 = gm1 / 2. The capacitors are whole numbers of MIM units, and each "
+            f"section's gm then follows from f = gm / (2 pi sqrt(C1 C2)) in the low-pass and f = sqrt(gm1 gm2) / (2 pi C) "
+            f"in the high-pass. Each transconductor has gm/go = {t.gm_over_go:g}, and each follower is a five-transistor "
+            f"OTA with a gain of {t.follower_gain:g} and a gain-bandwidth of {t.follower_gbw / 1e3:g} kHz into the "
+            f"capacitors on its output.", "",
+            f"Each input of gm_triplet carries {t.cell_input_c[-1] * 1e12:.2f} pF to ground at the low-pass cells' current, so the low-pass node x holds three "
+            f"inputs ({drawn.c_x * 1e12:.2f} pF) and node y two ({drawn.c_y * 1e12:.2f} pF). With C2' = C2 + Cy and Cx on x, "
+            f"the unity-gain section has Q = sqrt(C2' (C1 + Cx)) / (Cx + 2 C2'). C2 is therefore drawn "
+            f"{t.lp_c2_units - drawn.c2_units} units smaller than the {t.lp_c2_units} units of the plan, so that C2' stays "
+            f"near its value, and C1 is drawn with the units that bring Q back to 0.7071 (Q = {drawn.q:.4f} with whole "
+            f"units). The high-pass capacitors keep their units, because its cell inputs sit on floating capacitors. "
+            f"The followers' own input capacitance is not counted. With the cells, output conductance and followers in "
+            f"the network, the section gm must move by {scale_low - 1:+.2%} (low-pass) and {scale_high - 1:+.2%} "
+            f"(high-pass) from the ideal sections to hold the nominal corners.", ""]
     rows = [
-        ["low-pass C1", f"{caps['c1_low'] * 1e12:.3f} pF", f"{2 * t.lp_c2_units} units", ""],
-        ["low-pass C2", f"{caps['c2_low'] * 1e12:.3f} pF", f"{t.lp_c2_units} units", ""],
+        ["low-pass C1", f"{caps['c1_low'] * 1e12:.3f} pF", f"{caps['c1_units']} units", ""],
+        ["low-pass C2", f"{caps['c2_low'] * 1e12:.3f} pF", f"{caps['c2_units']} units", ""],
         ["high-pass C1, C2", f"{caps['c_high'] * 1e12:.3f} pF each", f"{t.hp_c_units} units each", ""],
         ["low-pass gm1, gm2", f"{d.gm_low * 1e9:.2f} nS", f"{1 / d.gm_low / 1e6:.2f} MOhm", f"{ideal_gm['gm_low'] * 1e9:.2f} nS"],
         ["high-pass gm1", f"{d.gm1_high * 1e9:.2f} nS", f"{1 / d.gm1_high / 1e6:.2f} MOhm", f"{ideal_gm['gm1_high'] * 1e9:.2f} nS"],
@@ -143,6 +153,37 @@ def markdown(study: Study, settings: list[str]) -> str:
     out += ["The followers are sized for the sum of the capacitors on their outputs, which overstates the load that the "
             "low-pass follower sees through the high-impedance nodes behind its capacitors.", ""]
     out += _table(["Follower", "Load", "gm"], rows)
+
+    # Cost of the cells
+    cells = s["cells"]
+    ideal = cells["ideal_corners"]
+    rows = [[f"{bias_pin * 1e9:.4g} nA", f"{gm * 1e9:.3f} nS", f"{pole / 1e3:.2f} kHz", f"{cin * 1e12:.3f} pF"]
+            for bias_pin, gm, pole, cin in zip(t.cell_bias, t.cell_gm, t.cell_bandwidth, t.cell_input_c)]
+    out += ["## What the transconductor costs the band-pass", "",
+            "gm_triplet's load mirror puts a pole in its gm, and the pole moves with the cell's current, so the "
+            "high-pass cells are slower than the low-pass ones. Each cell input also carries capacitance to ground. A "
+            "sign-off run of the transconductor on 2026-12-25 with vcm at 0.87 V measured both at three bias currents "
+            "(at vcm 0.82 V the cell's gm is about 0.5 % lower), each at its worst corner "
+            "(the bandwidth at sf_0 and the capacitance at fs_0, both at 1.62 V), and gm at tt_27. The network takes each "
+            "cell's pole and input capacitance at its own gm, straight in log-log between these points, and places the "
+            "capacitance on every cell input that is not driven from vin or vcm. The same table gives each cell's bias "
+            "current for its gm.", ""]
+    out += _table(["Bias at 27 C", "gm at tt_27", "3 dB bandwidth", "Input capacitance"], rows)
+    out += [f"The next table starts from ideal cells at the plan's units ({2 * t.lp_c2_units} and {t.lp_c2_units} in "
+            f"the low-pass), whose corners are {ideal.f_low:.2f} Hz and {ideal.f_high:.2f} Hz with "
+            f"{ideal.gain_mid_db:.2f} dB at midband. It gives the corners with the cells' figures added at the same gm, "
+            f"then the gm that recentres them (with the low-pass units above wherever the input capacitance is counted) "
+            f"and the midband gain that remains. The input capacitance lowers the midband gain, because each high-pass "
+            f"cell input forms a divider with the floating capacitor that feeds it, and the bandwidth raises it, because "
+            f"the lagging cells peak the response.", ""]
+    rows = []
+    for name, cost in cells["cases"].items():
+        before = cost["before"]
+        rows.append([name, f"{before.f_low:.1f} Hz ({before.f_low / ideal.f_low - 1:+.2%})",
+                     f"{before.f_high:.1f} Hz ({before.f_high / ideal.f_high - 1:+.2%})",
+                     f"{cost['low'] - 1:+.2%}", f"{cost['high'] - 1:+.2%}", f"{cost['after'].gain_mid_db:.2f} dB"])
+    out += _table(["Added to ideal cells", "f_low before recentring", "f_high before recentring", "low-pass gm",
+                   "high-pass gm", "Midband gain after"], rows)
 
     # Gain and load cases
     nominal, without = s["nominal"], s["without_go"]
@@ -170,34 +211,76 @@ def markdown(study: Study, settings: list[str]) -> str:
     # Bias
     ut = bias["thermal"]
     out += ["## Bias currents", "",
-            f"A linearised weak-inversion pair has Gm = I / (2 n UT L), with I its total tail current, n the slope factor "
-            f"and L the linearisation factor ({t.linearisation:g}). The slope factor of the input nfet "
-            f"(W/L {t.input_w:g}/{t.input_l:g}, gate at {t.vcm_estimate:.2f} V and source raised a gate voltage below it) "
-            f"is {bias['n_cell']:.3f} at tt_27 from the probe, and UT is {ut * 1e3:.2f} mV at 27 C. A follower's tail current is 2 n UT gm with the "
-            f"follower input's n of {bias['n_follower']:.3f}. Each split-tail cell's degeneration replica is budgeted at "
-            f"half of its tail current. Every current is PTAT, I = I27 (T + 273.15) / 300.15 K, mirrored from the one "
-            f"reference of {t.reference_current * 1e9:.1f} nA at 27 C.", ""]
-    rows = [[NAMES[name], f"{bias['currents'][name] * 1e9:.2f} nA", f"{bias['currents'][name] / t.reference_current:.3f}"]
+            f"gm_triplet's gm follows its bias current, and each cell's bias comes from the measured points in the "
+            f"table above. Its tails carry {bias['tail_per_bias']:.4g} times the bias (eight tail units against three "
+            f"reference units). In weak inversion a pair whose sides differ in size by r gives 2 r / (1 + r)^2 of its tail "
+            f"over n UT, so the triplet gives gm = {bias['efficiency']:.4f} I / (n UT) for its total tail I. With the "
+            f"probe's n of {bias['n_cell']:.3f} for its input unit (W/L {t.input_w:g}/{t.input_l:g}, gate at "
+            f"{t.vcm_estimate:.2f} V) that predicts {bias['modelled']['gm1L'] * 1e9:.2f} nA of tail for the low-pass cell "
+            f"against {bias['tails']['gm1L'] * 1e9:.2f} nA "
+            f"from the measured points, which are the ones used. A follower's tail current is 2 n UT gm with "
+            f"n = {t.follower_slope:g} (UT is {ut * 1e3:.2f} mV at 27 C). The probe gives {bias['n_follower']:.3f} for the "
+            f"follower input at tt_27, but at its operating point the input pair's Id / (gm UT) is 1.40 to 1.44, and the "
+            f"follower's sign-off run of 2026-12-25 needed its tails 25 % to 30 % above 2 x 1.210 UT gm to reach "
+            f"{t.follower_gbw / 1e3:g} kHz at fs_0 and 1.62 V, so the larger figure is used. Its bias pin takes "
+            f"1/{t.follower_tail_per_bias:g} of it. Every current is PTAT, I = I27 (T + 273.15) / 300.15 K, mirrored from the "
+            f"one reference of {t.reference_current * 1e9:.1f} nA at 27 C.", ""]
+    rows = [[NAMES[name], f"{bias['pins'][name] * 1e9:.3f} nA", f"{bias['pins'][name] / t.reference_current:.4f}",
+             f"{bias['tails'][name] * 1e9:.2f} nA", f"{bias['currents'][name] * 1e9:.2f} nA"]
             for name in TRANSCONDUCTORS + FOLLOWERS]
-    rows.append(["degeneration replicas", f"{sum(bias['replicas'].values()) * 1e9:.2f} nA", f"{sum(bias['replicas'].values()) / t.reference_current:.3f}"])
-    rows.append(["reference", f"{t.reference_current * 1e9:.2f} nA", "1.000"])
-    rows.append(["total from vdd", f"{bias['total'] * 1e9:.1f} nA", ""])
-    out += _table(["Branch", "Current at 27 C", "Ratio to I27"], rows)
+    rows.append(["reference", "", "", "", f"{t.reference_current * 1e9:.2f} nA"])
+    rows.append(["total from vdd", "", "", "", f"{bias['total'] * 1e9:.1f} nA"])
+    out += _table(["Cell", "Bias pin at 27 C", "Ratio to I27", "Tail", "Supply"], rows)
+
+    # Sensitivities
+    out += ["## Corner sensitivities", "",
+            f"Each cell's current moves the corners through its gm and its pole. The sensitivities below are "
+            f"d ln f / d ln I, from central differences of the whole network with one cell's current at "
+            f"{1 - SENSITIVITY_STEP:g} and {1 + SENSITIVITY_STEP:g} times its value. Each column adds up to about 1, "
+            f"because both corners scale with every current together.", ""]
+    rows = [[NAMES[name], f"{low:+.4f}", f"{high:+.4f}"] for name, (low, high) in s["sensitivities"].items()]
+    out += _table(["Cell", "f_low", "f_high"], rows)
 
     # Mirror branches
-    out += ["## Bias mirror branches", "",
-            f"The kit's mismatch model moves only the threshold, by {mirror['a_vt'] * 1e3:.3f} mV um / sqrt(W L) for "
-            f"nfet_01v8. A weak-inversion mirror branch and its reference device of equal area give a current error of "
-            f"sqrt(2) sigma(Vth) / (n UT), with n = {bias['n_mirror']:.3f} for an nfet whose source is at vss. For "
-            f"{t.mirror_error:.1%} at 1 sigma each device needs W L = {mirror['area']:.0f} um2, and the "
-            f"{mirror['branches']} devices (one branch for each transconductor and the reference) take "
-            f"{mirror['branches'] * mirror['area']:.0f} um2. W/L {mirror['size'][0]:g}/{mirror['size'][1]:g} is one such "
-            f"device. Branches that share the reference are correlated by {mirror['correlation']:.2f}.", ""]
+    out += ["## Bias branches on both model sets", "",
+            f"signoff simulates the kit's continuous models, in which mismatch moves only the threshold. The binned "
+            f"models also vary voff, toxe and nfactor, which in weak inversion nearly doubles a branch's error. "
+            f"renlet/sizing/mismatch.py reads every term from the kit's files, the width factor of the nfet_01v8 "
+            f"threshold included, and sizes each branch and its equal reference for {t.mirror_error:.1%} at 1 sigma on "
+            f"the continuous set in two forms: one wide device deep in weak inversion, and a series stack of "
+            f"0.42/20 units in strong inversion at 0.2 V of overdrive. The table gives each form's area a device, the "
+            f"drain headroom it needs, and its error on both sets, with n = {bias['n_mirror']:.3f} for a "
+            f"{t.mirror_w:g}/{t.mirror_l:g} nfet diode from the probe. tests/test_sizing_mismatch.py holds the "
+            f"predicted error of one branch against a 200-sample ngspice run on each set.", ""]
+    rows = []
+    for name, pair in mirror["forms"].items():
+        weak, strong = pair["weak"], pair["strong"]
+        rows.append([NAMES[name], f"{bias['pins'][name] * 1e9:.3f} nA",
+                     f"{weak.w:g}/{weak.l:g}, {weak.area_um2:.0f} um2, {weak.errors['continuous']:.2%} and {weak.errors['binned']:.2%}",
+                     f"{strong.levels} x {strong.fingers} of {strong.w:g}/{strong.l:g}, {strong.area_um2:.0f} um2, "
+                     f"{strong.errors['continuous']:.2%} and {strong.errors['binned']:.2%}"])
+    out += _table(["Branch", "Current at 27 C", "Weak inversion (continuous and binned)", "Series stack (continuous and binned)"], rows)
+    out += [f"The weak-inversion form needs about 0.1 V of drain headroom and the stack 0.2 V. On the binned set "
+            f"only the stack holds {t.mirror_error:.1%}, because voff does not act in strong inversion. Branches that "
+            f"share one reference are correlated by {mirror['correlation']:.2f}. With every branch at "
+            f"{t.mirror_error:.1%} and the sensitivities above, the corners spread as follows.", ""]
     out += _table(["Figure", "3 sigma"], [
-        ["f_high, from gm1 and both halves of gm2", f"{3 * mirror['sigma_high']:.2%}"],
-        ["f_low, from gm1 and gm2", f"{3 * mirror['sigma_low']:.2%}"],
+        ["f_high, from every cell's current", f"{3 * mirror['sigma_high']:.2%}"],
+        ["f_low, from every cell's current", f"{3 * mirror['sigma_low']:.2%}"],
         ["the two halves of the floating R2", f"{3 * mirror['halves']:.2%}"],
     ])
+
+    # Area
+    parts = s["area"]["parts"]
+    out += ["## Area forecast", "",
+            f"The forecast draws every transistor of each cell as the project's own fingered device, adds "
+            f"{area.ROUTING - 1:.0%} for wiring inside the cell and one guard ring for each polarity, and takes the MIM "
+            f"arrays from the generator's unit pitch and grid with their dummy rings and link columns. "
+            f"tests/test_sizing.py::test_area_forecast_against_generated_array holds the MIM forecast within 5 % of "
+            f"generated arrays.", ""]
+    rows = [[part.name, f"{part.forecast:,.0f} um2", f"{part.budget:,.0f} um2", part.detail] for part in parts]
+    rows.append(["whole block", f"{s['area']['total']:,.0f} um2", f"{area.PLAN_TOTAL:,.0f} um2 (limit {area.LIMIT:,.0f} um2)", ""])
+    out += _table(["Part", "Forecast", "Budget", "Detail"], rows)
 
     # Linearity
     dist = lin["distortion"]
@@ -223,7 +306,7 @@ def markdown(study: Study, settings: list[str]) -> str:
     out += ["## Noise and dynamic range", "",
             f"The resistor version of the cascade has {noise['first'] * 1e6:.1f} uV rms of output noise from {low:g} Hz to "
             f"{high:g} Hz with C2 = 4 pF, and {noise['resistor'] * 1e6:.1f} uV with the chosen capacitors. In the gm-C "
-            f"version each transconductor has a current noise of 4 kT gm times an excess of 2 n L = {noise['excess']:.2f}, "
+            f"version each transconductor has a current noise of 4 kT gm times the excess that its sign-off row allows, {noise['excess']:.2f}, "
             f"and each follower 4 kT gm times 2 n = {noise['follower_excess']:.2f}. Flicker noise is not counted here. "
             f"The transconductor's .noise bench measures it.", ""]
     rows = [[NAMES.get(name, name), f"{share:.1%}"] for name, share in sorted(noise["shares"].items(), key=lambda item: -item[1])]
@@ -232,28 +315,37 @@ def markdown(study: Study, settings: list[str]) -> str:
             f"is {noise['dr']:.1f} dB, and {t.dr_min_db:g} dB would need {noise['needed_vpp'] * 1e3:.0f} mVpp at 1 % THD.", ""]
 
     # vcm
-    out += ["## vcm from the headroom", "",
+    every = room["common"]
+    out += ["## vcm from the cells' own windows", "",
             f"vcm comes from an ideal source in the testbench, so one value must serve every corner. Every device that "
             f"must stay saturated keeps {t.saturation_v * 1e3:.0f} mV across it with the inputs at vcm +- "
-            f"{room['peak'] * 1e3:.0f} mV, the peak of the 1 % THD swing. In each split-tail cell the tails bound vcm "
-            f"from below (source at vcm - peak less a gate voltage, at the larger side current) and the diode-side input "
-            f"bounds it from above (drain one pfet gate voltage below vdd). The followers' tails and inputs are counted the "
-            f"same way. The gate voltages come from an ngspice probe of the kit's devices at each corner with their PTAT "
-            f"currents and the body effect of the raised sources: inputs W/L {t.input_w:g}/{t.input_l:g}, loads "
-            f"{t.load_w:g}/{t.load_l:g}, follower inputs {t.follower_input_w:g}/{t.follower_input_l:g} and follower loads "
-            f"{t.follower_load_w:g}/{t.follower_load_l:g}.", ""]
-    rows = [[name, f"{bounds[0]:.3f} V", f"{bounds[1]:.3f} V", f"{bounds[1] - bounds[0] :.3f} V"] for name, bounds in room["corners"].items()]
-    out += _table(["Corner", "Lowest vcm", "Highest vcm", "Window"], rows)
+            f"{room['peak'] * 1e3:.0f} mV, the largest node swing of the band-pass at {t.full_swing_vpp * 1e3:.0f} mVpp out. "
+            f"Each cell's window is probed on its own schematic with the kit's models at the 15 corners of the "
+            f"transconductor's configuration (renlet/sizing/window.py): gm_triplet with both inputs at vcm +- the peak "
+            f"in all four combinations and its output held at vcm, at each of its three bias currents, and each "
+            f"follower in unity gain with its input at vcm - the peak and vcm + the peak. The table gives the range over "
+            f"which each cell holds at every corner.", ""]
+    rows = []
+    for name, bound in room["cells"].items():
+        if bound.empty:
+            rows.append([NAMES[name], "none", bound.describe(), ""])
+        else:
+            rows.append([NAMES[name], f"{bias['pins'][name] * 1e9:.3f} nA",
+                         f"{bound.low:.3f} V ({bound.low_corner}, {bound.low_device})",
+                         f"{bound.high:.3f} V ({bound.high_corner}, {bound.high_device})"])
+    out += _table(["Cell", "Bias pin", "Lowest vcm", "Highest vcm"], rows)
     if room["vcm"] is None:
-        out += [f"The window is closed: the tails need {room['low']:.3f} V ({room['low_at']}) and the inputs allow "
-                f"{room['high']:.3f} V ({room['high_at']}).", ""]
+        out += [f"The cells leave no common window ({every.describe()}).", ""]
     else:
-        out += [f"The window runs from {room['low']:.3f} V, set by the {room['low_at']}, to {room['high']:.3f} V, set by "
-                f"the {room['high_at']}. vcm is placed at {room['vcm']:.2f} V, near its centre.", ""]
+        out += [f"The common window runs from {every.low:.3f} V ({every.low_corner}, {every.low_device}) to "
+                f"{every.high:.3f} V ({every.high_corner}, {every.high_device}). vcm is placed at {room['vcm']:.2f} V, "
+                f"near its centre, which leaves {room['slack'] * 1e3:.1f} mV to the nearer edge. A follower's offset moves "
+                f"the DC level of the cells behind it by the same amount, so that room is each follower's offset "
+                f"allowance at 3 sigma.", ""]
     if s["drift"]:
         worst = max(s["drift"], key=lambda name: abs(s["drift"][name]))
-        out += [f"Under PTAT bias the input's gm goes as 1/n, and the probe's n moves it by at most "
-                f"{s['drift'][worst]:+.2%} ({worst}) from tt_27. That is the plain device, without degeneration.", ""]
+        out += [f"Under PTAT bias the gm of gm_triplet's input unit goes as 1/n, and the probe's n moves it by at most "
+                f"{s['drift'][worst]:+.2%} ({worst}) from tt_27.", ""]
 
     # Tests
     out += ["## Tests", "",
@@ -271,11 +363,16 @@ def markdown(study: Study, settings: list[str]) -> str:
         ["output conductance and gain", "tests/test_sizing.py::test_output_conductance_lowers_gain"],
         ["vout load cases", "tests/test_sizing.py::test_output_buffer_outside_loops"],
         ["bias currents", "tests/test_sizing.py::test_bias_current_by_hand"],
-        ["mirror branches", "tests/test_sizing.py::test_mirror_branch_error"],
+        ["mirror branches", "tests/test_sizing.py::test_mirror_branch_error, tests/test_sizing_mismatch.py"],
+        ["input capacitance and Q of the low-pass", "tests/test_sizing.py::test_low_pass_units_restore_q"],
+        ["gm pole in the network", "tests/test_sizing.py::test_gm_pole_in_the_network"],
+        ["corner sensitivities", "tests/test_sizing.py::test_sensitivity_against_a_perturbed_solve"],
+        ["cell table", "tests/test_sizing.py::test_cell_table_by_hand"],
+        ["area forecast", "tests/test_sizing.py::test_area_forecast_against_generated_array, test_cell_area_by_hand"],
         ["HD3 of the network", "tests/test_sizing.py::test_third_harmonic_by_hand, tests/test_sizing_spice.py::test_hd3_against_transient"],
         ["noise of the resistor cascade", "tests/test_sizing_spice.py::test_resistor_cascade_noise_against_ngspice"],
         ["noise excess and dynamic range", "tests/test_sizing.py::test_noise_budget"],
-        ["vcm window", "tests/test_sizing.py::test_vcm_window"],
+        ["vcm window", "tests/test_sizing.py::test_vcm_at_the_centre_of_the_common_window, tests/test_sizing_window.py"],
         ["this page", "tests/test_sizing.py::test_report_is_current"],
     ])
 

@@ -8,9 +8,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import analysis, bandpass, budget, kitdata, probe, thesis
+from . import analysis, area, bandpass, budget, kitdata, mismatch, probe, thesis, window
 from .network import corners, gain_db, thermal_voltage
 from .targets import SizingError, Targets
+from ..blocks.bias import BiasBranches
+from ..blocks.follower import FOLLOWERS as FOLLOWER_CELLS
+from ..blocks.transconductor import OffsetTriplet
+from ..primitives.mim import MimArray
 
 TRANSCONDUCTORS = ("gm1L", "gm2La", "gm2Lb", "gm1H", "gm2H")
 FOLLOWERS = ("F1", "F2", "F3")
@@ -45,7 +49,7 @@ def probe_devices(t: Targets, currents: dict[str, float]) -> list[probe.Device]:
         probe.Device("load", "p", t.load_w, t.load_l, cells),
         probe.Device("follower_input", "n", t.follower_input_w, t.follower_input_l, followers),
         probe.Device("follower_load", "p", t.follower_load_w, t.follower_load_l, followers),
-        probe.Device("mirror", "d", t.input_w, t.input_l, mirror),
+        probe.Device("mirror", "d", t.mirror_w, t.mirror_l, mirror),
     ]
 
 
@@ -114,18 +118,24 @@ def run(t: Targets, folder: Path, report=print) -> Study:
     steps["sections"] = sections
     report(f"  Butterworth sections: low-pass {sections.f_low_pass:.1f} Hz, high-pass {sections.f_high_pass:.1f} Hz")
 
-    # Build the capacitors from whole units
-    c2_low = t.lp_c2_units * unit["cap_nom"]
-    c1_low = 2 * c2_low
-    c_high = t.hp_c_units * unit["cap_nom"]
-    units = 3 * t.lp_c2_units + 2 * t.hp_c_units
-    steps["capacitors"] = {"c1_low": c1_low, "c2_low": c2_low, "c_high": c_high, "units": units}
-    report(f"  low-pass C1 = {c1_low * 1e12:.3f} pF ({2 * t.lp_c2_units} units), C2 = {c2_low * 1e12:.3f} pF "
-           f"({t.lp_c2_units} units); high-pass C1 = C2 = {c_high * 1e12:.3f} pF ({t.hp_c_units} units each); "
-           f"{units} units, {units * unit['cap_nom'] * 1e12:.1f} pF in all")
+    # Draw the low-pass capacitors around the cells' input capacitance
+    cap_unit = unit["cap_nom"]
+    # The low-pass cells carry the most current, so their input capacitance is the table's last
+    drawn = bandpass.low_pass_units(t.lp_c2_units, cap_unit, t.cell_input_c[-1])
+    c1_low, c2_low = drawn.c1_units * cap_unit, drawn.c2_units * cap_unit
+    c_high = t.hp_c_units * cap_unit
+    units = drawn.c1_units + drawn.c2_units + 2 * t.hp_c_units
+    steps["capacitors"] = {"c1_low": c1_low, "c2_low": c2_low, "c_high": c_high, "units": units,
+                           "c1_units": drawn.c1_units, "c2_units": drawn.c2_units, "drawn": drawn}
+    report(f"  low-pass C1 = {c1_low * 1e12:.3f} pF ({drawn.c1_units} units), C2 = {c2_low * 1e12:.3f} pF "
+           f"({drawn.c2_units} units); high-pass C1 = C2 = {c_high * 1e12:.3f} pF ({t.hp_c_units} units each); "
+           f"{units} units, {units * cap_unit * 1e12:.1f} pF in all")
+    report(f"  the cells put {drawn.c_x * 1e12:.2f} pF on x and {drawn.c_y * 1e12:.2f} pF on y of the low-pass, so C2 loses "
+           f"{t.lp_c2_units - drawn.c2_units} units and C1 gains {drawn.c1_units - 2 * t.lp_c2_units} units for Q = 0.7071 "
+           f"(Q {drawn.q:.4f} with whole units)")
 
     # Ideal transconductances of each section
-    gm_low = 2 * math.pi * sections.f_low_pass * math.sqrt(c1_low * c2_low)
+    gm_low = 2 * math.pi * sections.f_low_pass * math.sqrt(c1_low * (c2_low + drawn.c_y))
     gm1_high = 2 * math.pi * sections.f_high_pass * c_high * math.sqrt(2)
     gm2_high = gm1_high / 2
 
@@ -134,16 +144,25 @@ def run(t: Targets, folder: Path, report=print) -> Study:
     follower_gm = tuple(2 * math.pi * t.follower_gbw * load for load in loads)
     steps["followers"] = {"loads": loads, "gm": follower_gm}
 
-    # Carry output conductance, followers and load into gm
+    # Carry output conductance, followers, load and the cells into gm
+    targets_hz = (centred["f_low"].nominal, centred["f_high"].nominal)
     design = bandpass.Design(c1_low, c2_low, c_high, gm_low, gm1_high, gm2_high, t.gm_over_go, follower_gm,
-                             t.follower_gain, t.wiring_c, t.load_c, t.load_r, celsius=t.temperature)
-    calibrated, scale_low, scale_high = bandpass.calibrate(design, centred["f_low"].nominal, centred["f_high"].nominal, t.f_mid)
+                             t.follower_gain, t.wiring_c, t.load_c, t.load_r, celsius=t.temperature,
+                             poles=tuple(zip(t.cell_gm, t.cell_bandwidth)), input_caps=tuple(zip(t.cell_gm, t.cell_input_c)))
+    calibrated, scale_low, scale_high = bandpass.calibrate(design, *targets_hz, t.f_mid)
     steps["ideal_gm"] = {"gm_low": gm_low, "gm1_high": gm1_high, "gm2_high": gm2_high}
     steps["design"] = calibrated
     steps["calibration"] = (scale_low, scale_high)
     for name, gm in (("low-pass gm1 = gm2", calibrated.gm_low), ("high-pass gm1", calibrated.gm1_high), ("high-pass gm2", calibrated.gm2_high)):
         report(f"  {name}: {gm * 1e9:.2f} nS, {1 / gm / 1e6:.2f} MOhm")
-    report(f"  gm/go = {t.gm_over_go:g} and the followers move gm by {scale_low - 1:+.2%} (low-pass) and {scale_high - 1:+.2%} (high-pass)")
+    report(f"  gm/go, the followers and the cells move gm by {scale_low - 1:+.2%} (low-pass) and {scale_high - 1:+.2%} (high-pass)")
+
+    # Price the cells' input capacitance and bandwidth
+    steps["cells"] = cell_cost(t, calibrated, cap_unit, targets_hz)
+    for name, cost in steps["cells"]["cases"].items():
+        report(f"  {name}: corners {cost['before'].f_low:.1f} Hz and {cost['before'].f_high:.1f} Hz before recentring "
+               f"({cost['before'].f_low / targets_hz[0] - 1:+.2%}, {cost['before'].f_high / targets_hz[1] - 1:+.2%}), "
+               f"gm {cost['low'] - 1:+.2%} and {cost['high'] - 1:+.2%} to recentre, midband {cost['after'].gain_mid_db:.3f} dB")
 
     # Gain and corners of the calibrated network
     nominal = corners(bandpass.gm_c_cascade(calibrated), t.f_mid)
@@ -190,56 +209,85 @@ def run(t: Targets, folder: Path, report=print) -> Study:
         report(f"  {name}: corners {found.f_low:.1f} Hz and {found.f_high:.1f} Hz, midband {found.gain_mid_db:.3f} dB")
     steps["stacked"] = stacked
 
-    # Probe the kit for slope factors and the headroom
+    # Bias of every cell at 27 C
+    report("== bias")
+    cell = OffsetTriplet()
+    tail_per_bias = analysis.triplet_tail_units(cell) / cell.bias.reference
+    gms = {"gm1L": calibrated.gm_low, "gm2La": calibrated.gm_low, "gm2Lb": calibrated.gm_low,
+           "gm1H": calibrated.gm1_high, "gm2H": calibrated.gm2_high}
+    pins = {name: bias_for(gm, t) for name, gm in gms.items()}
+    tails = {name: pins[name] * tail_per_bias for name in gms}
+
+    # Probe the kit for slope factors
     report("== kit probe")
     n_guess = (1.0, 2.0)
-    cells = [analysis.transconductor_current(gm, n, ut, t.linearisation) / 2 for gm in
-             (calibrated.gm_low, calibrated.gm1_high, calibrated.gm2_high) for n in n_guess]
     followers = [analysis.follower_current(gm, n, ut) / 2 for gm in calibrated.follower_gm for n in n_guess]
-    devices = probe_devices(t, {"cells": cells, "followers": followers})
+    sides = [current / 2 for current in tails.values()]
+    devices = probe_devices(t, {"cells": sides, "followers": followers})
     kit_probe = probe.run(devices, folder / "probe", report=report)
     steps["probe"] = kit_probe
     typical = kit_probe["tt_27"]
-    n_cell = typical.slope_factor("input", t.vcm_estimate, min(cells) * 2)
+    n_cell = typical.slope_factor("input", t.vcm_estimate, min(sides))
     n_follower = typical.slope_factor("follower_input", t.vcm_estimate, max(followers))
     n_mirror = typical.diode_slope_factor("mirror", t.reference_current)
     report(f"  slope factor at tt_27 and {t.vcm_estimate:.2f} V: input nfet {n_cell:.3f} (source raised), follower input {n_follower:.3f}, "
            f"mirror nfet {n_mirror:.3f} (source at vss)")
 
-    # Bias currents at 27 C
-    report("== bias")
-    currents = {}
-    for name, gm in (("gm1L", calibrated.gm_low), ("gm2La", calibrated.gm_low), ("gm2Lb", calibrated.gm_low),
-                     ("gm1H", calibrated.gm1_high), ("gm2H", calibrated.gm2_high)):
-        currents[name] = analysis.transconductor_current(gm, n_cell, ut, t.linearisation)
+    # Add up the supply at 27 C
+    efficiency = analysis.triplet_efficiency(cell)
+    modelled = {name: gm * n_cell * ut / efficiency for name, gm in gms.items()}
     for name, gm in zip(FOLLOWERS, calibrated.follower_gm):
-        currents[name] = analysis.follower_current(gm, n_follower, ut)
-    replicas = {f"replica {name}": currents[name] / 2 for name in TRANSCONDUCTORS}
-    total = sum(currents.values()) + sum(replicas.values()) + t.reference_current
-    steps["bias"] = {"currents": currents, "replicas": replicas, "total": total, "n_cell": n_cell,
-                     "n_follower": n_follower, "n_mirror": n_mirror, "thermal": ut}
-    for name, current in currents.items():
-        report(f"  {name}: {current * 1e9:.2f} nA ({current / t.reference_current:.3f} of the reference)")
-    report(f"  replicas {sum(replicas.values()) * 1e9:.1f} nA, reference {t.reference_current * 1e9:.1f} nA, "
-           f"total {total * 1e6:.3f} uA at 27 C")
+        tails[name] = analysis.follower_current(gm, t.follower_slope, ut)
+        pins[name] = tails[name] / t.follower_tail_per_bias
+    currents = {name: tails[name] + pins[name] for name in tails}
+    total = sum(currents.values()) + t.reference_current
+    steps["bias"] = {"currents": currents, "tails": tails, "pins": pins, "modelled": modelled, "total": total,
+                     "n_cell": n_cell, "n_follower": n_follower, "n_mirror": n_mirror, "thermal": ut,
+                     "tail_per_bias": tail_per_bias, "efficiency": efficiency}
+    for name in currents:
+        report(f"  {name}: bias pin {pins[name] * 1e9:.3f} nA ({pins[name] / t.reference_current:.4f} of the reference), "
+               f"tail {tails[name] * 1e9:.2f} nA, supply {currents[name] * 1e9:.2f} nA")
+    report(f"  gm_triplet's tails from gm = {efficiency:.4f} I / (n UT) with n = {n_cell:.3f}: low-pass "
+           f"{modelled['gm1L'] * 1e9:.2f} nA against {tails['gm1L'] * 1e9:.2f} nA from its bench")
+    report(f"  reference {t.reference_current * 1e9:.1f} nA, total {total * 1e6:.3f} uA at 27 C")
 
-    # Mirror branches for the mismatch share
-    a_vt = kitdata.mismatch().nfet_vth_v_um
-    area = analysis.branch_area(t.mirror_error, a_vt, n_mirror, ut)
-    correlation = analysis.branch_correlation(area, area)
-    # The low-pass goes as gm1^(1/2) (gm2a gm2b)^(1/4) and the high-pass as (gm1 gm2)^(1/2)
-    sigma_high = analysis.corner_sigma(t.mirror_error, correlation, (0.5, 0.25, 0.25))
-    sigma_low = analysis.corner_sigma(t.mirror_error, correlation, (0.5, 0.5))
+    # Sensitivity of each corner to each cell's current
+    report("== corner sensitivities")
+    sensitivities = corner_sensitivities(calibrated, t.f_mid)
+    steps["sensitivities"] = sensitivities
+    for name, (low, high) in sensitivities.items():
+        report(f"  {name}: f_low {low:+.4f}, f_high {high:+.4f} per unit of current")
+
+    # Size each bias branch on the continuous set and price it on the binned one
+    report("== bias branches on both model sets")
+    kit = mismatch.Kit()
+    forms = {name: mismatch.size_branch(kit, pins[name], n_mirror, ut, t.mirror_error) for name in pins}
+    for name, pair in forms.items():
+        for form in pair.values():
+            report(f"  {name} {form.name}: {form.levels} x {form.fingers} of {form.w:g}/{form.l:g}, {form.area_um2:.0f} um2 a device, "
+                   f"headroom {form.headroom_v * 1e3:.0f} mV, 1 sigma {form.errors['continuous']:.2%} continuous, "
+                   f"{form.errors['binned']:.2%} binned")
+
+    # Corners from branches that share one reference
+    correlation = analysis.branch_correlation(1.0, 1.0)
+    sigma_low = analysis.corner_sigma(t.mirror_error, correlation, tuple(low for low, _ in sensitivities.values()))
+    sigma_high = analysis.corner_sigma(t.mirror_error, correlation, tuple(high for _, high in sensitivities.values()))
     halves = t.mirror_error * math.sqrt(2 * (1 - correlation))
-    branches = len(TRANSCONDUCTORS) + 1
-    mirror_l = 20.0
-    mirror_w = math.ceil(area / mirror_l * 2) / 2
-    steps["mirror"] = {"a_vt": a_vt, "area": area, "correlation": correlation, "sigma_high": sigma_high,
-                       "sigma_low": sigma_low, "halves": halves, "branches": branches, "size": (mirror_w, mirror_l)}
-    report(f"  mirror branch for {t.mirror_error:.1%}: W L = {area:.0f} um2 per device, {branches} devices "
-           f"{branches * area:.0f} um2, correlation {correlation:.2f}")
-    report(f"  3 sigma from the branches: f_high {3 * sigma_high:.2%}, f_low {3 * sigma_low:.2%}, "
-           f"floating R2 halves {3 * halves:.2%}")
+    steps["mirror"] = {"forms": forms, "correlation": correlation, "sigma_high": sigma_high, "sigma_low": sigma_low,
+                       "halves": halves}
+    report(f"  3 sigma from branches of {t.mirror_error:.1%} correlated by {correlation:.2f}: f_high {3 * sigma_high:.2%}, "
+           f"f_low {3 * sigma_low:.2%}, floating R2 halves {3 * halves:.2%}")
+
+    # Forecast the block's area part by part
+    report("== area")
+    arrays = [MimArray(f"{t.mim_unit_um:g}", f"{t.mim_unit_um:g}", (drawn.c1_units, drawn.c2_units)),
+              MimArray(f"{t.mim_unit_um:g}", f"{t.mim_unit_um:g}", (t.hp_c_units, t.hp_c_units))]
+    parts = area.forecast(arrays, [OffsetTriplet()] * len(TRANSCONDUCTORS), FOLLOWER_CELLS, [BiasBranches()])
+    total = sum(part.forecast for part in parts)
+    steps["area"] = {"parts": parts, "total": total}
+    for part in parts:
+        report(f"  {part.name}: {part.forecast:,.0f} um2 against {part.budget:,.0f} um2 ({part.detail})")
+    report(f"  block {total:,.0f} um2 against the plan's {area.PLAN_TOTAL:,.0f} um2 and the {area.LIMIT:,.0f} um2 limit")
 
     # Linearity and the THD target
     report("== linearity, noise and dynamic range")
@@ -269,7 +317,7 @@ def run(t: Targets, folder: Path, report=print) -> Study:
     chosen = bandpass.resistor_cascade(*_resistors(calibrated, c2_low), celsius=t.temperature)
     first_noise, _ = first.integrated_noise(low, high)
     chosen_noise, _ = chosen.integrated_noise(low, high)
-    excess = 2 * n_cell * t.linearisation
+    excess = t.noise_excess
     noisy = replace(calibrated, excess=excess, follower_excess=2 * n_follower)
     noise, shares = bandpass.gm_c_cascade(noisy).integrated_noise(low, high)
     swing_rms = t.full_swing_vpp / (2 * math.sqrt(2))
@@ -282,15 +330,15 @@ def run(t: Targets, folder: Path, report=print) -> Study:
     report(f"  gm-C cascade with excess 2 n L = {excess:.2f}: {noise * 1e6:.1f} uV rms from {low:g} Hz to {high:g} Hz")
     report(f"  1 % THD at {t.full_swing_vpp * 1e3:.0f} mVpp gives {dr:.1f} dB; {t.dr_min_db:.0f} dB needs {needed * 1e3:.0f} mVpp")
 
-    # Bound vcm by the headroom at every corner
-    report("== vcm from the headroom")
-    steps["headroom"] = headroom(t, kit_probe, currents, distortion.amplitude, v_l)
+    # Bound vcm by each cell's own headroom window at every corner
+    report("== vcm from the cells' own windows")
+    steps["headroom"] = cell_windows(t, pins, folder / "window", report)
     room = steps["headroom"]
-    report(f"  vcm from {room['low']:.3f} V ({room['low_at']}) to {room['high']:.3f} V ({room['high_at']})")
+    report(f"  common window: {room['common'].describe()}")
     if room["vcm"] is None:
         report("  the headroom leaves no vcm window")
     else:
-        report(f"  vcm = {room['vcm']:.2f} V")
+        report(f"  vcm = {room['vcm']:.2f} V, {room['slack'] * 1e3:.1f} mV from the nearer edge, which is each follower's offset allowance")
         if abs(room["vcm"] - t.vcm_estimate) > 0.02:
             report(f"  the slope factors were taken at vcm_estimate = {t.vcm_estimate:.2f} V; rerun with --set vcm_estimate={room['vcm']:.2f}")
 
@@ -299,7 +347,7 @@ def run(t: Targets, folder: Path, report=print) -> Study:
     for name, corner in kit_probe.items():
         if room["vcm"] is None:
             break
-        drift[name] = n_cell / corner.slope_factor("input", room["vcm"], min(cells) * 2 * probe.ptat(corner.celsius)) - 1
+        drift[name] = n_cell / corner.slope_factor("input", room["vcm"], min(sides) * probe.ptat(corner.celsius)) - 1
     steps["drift"] = drift
     if drift:
         worst = max(drift, key=lambda name: abs(drift[name]))
@@ -307,44 +355,31 @@ def run(t: Targets, folder: Path, report=print) -> Study:
     return study
 
 
-def headroom(t: Targets, kit_probe, currents: dict[str, float], amplitudes: dict[str, float], v_l: float) -> dict:
-    """Bounds on vcm from every device that must stay saturated, at every probed corner."""
-    peak = t.full_swing_vpp / 2
-    lows, highs, per_corner = [], [], {}
-    for name, corner in kit_probe.items():
-        scale = probe.ptat(corner.celsius)
-        limit = t.saturation_v
-        first = len(lows), len(highs)
-
-        # Split-tail cells: each side moves with the signal across the cell
-        for cell in TRANSCONDUCTORS:
-            side = currents[cell] / 2 * scale
-            swing = math.tanh(amplitudes[cell] * t.full_swing_vpp / t.thd_swing_vpp / v_l)
-            for current in (side * (1 - swing), side * (1 + swing)):
-                tail = corner.gate_for_source("input", limit, current) + peak
-                lows.append((tail, f"{cell} tail at {name}"))
-                highs.append((_upper(corner, "input", "load", current, limit) - peak, f"{cell} input at {name}"))
-
-        # Followers: one tail under the pair
-        for follower in FOLLOWERS:
-            side = currents[follower] / 2 * scale
-            lows.append((corner.gate_for_source("follower_input", limit, side) + peak, f"{follower} tail at {name}"))
-            highs.append((_upper(corner, "follower_input", "follower_load", side, limit) - peak, f"{follower} input at {name}"))
-        per_corner[name] = (max(value for value, _ in lows[first[0]:]), min(value for value, _ in highs[first[1]:]))
-    if not lows or not highs:
-        raise SizingError("the headroom budget has no corner to judge")
-    low, low_at = max(lows)
-    high, high_at = min(highs)
-    vcm = round((low + high) / 2, 2) if high > low else None
-    return {"low": low, "low_at": low_at, "high": high, "high_at": high_at, "vcm": vcm, "peak": peak,
-            "corners": per_corner}
+def cell_windows(t: Targets, pins: dict[str, float], folder: Path, report=print) -> dict:
+    """vcm windows of gm_triplet at its three currents and of each follower, and vcm at the centre of their common window."""
+    cells = {"gm1L": (OffsetTriplet(), "transconductor"), "gm1H": (OffsetTriplet(), "transconductor"),
+             "gm2H": (OffsetTriplet(), "transconductor")}
+    cells.update({name: (desc, "follower") for name, desc in zip(FOLLOWERS, FOLLOWER_CELLS)})
+    probed, bounds = {}, {}
+    for name, (desc, connection) in cells.items():
+        found = window.run(desc, connection, pins[name], folder / f"{name}_{desc.name}", limit=t.saturation_v,
+                           peak=t.headroom_peak, report=report)
+        probed[name] = found
+        bounds[name] = window.common(found)
+    every, vcm, slack = choose_vcm(probed)
+    return {"windows": probed, "cells": bounds, "common": every, "vcm": vcm, "slack": slack, "peak": t.headroom_peak}
 
 
-def _upper(corner, input_device, load_device, current, limit) -> float:
-    """Highest gate voltage that keeps the diode-side input saturated under its pfet load."""
-    drain = corner.vdd - corner.diode_voltage(load_device, current)
-    source = drain - limit
-    return corner.gate_for_source(input_device, source, current)
+def choose_vcm(probed: dict[str, dict]) -> tuple:
+    """The window common to every cell at every corner, vcm at its centre to 10 mV, and the room left to its nearer edge."""
+    if not probed or not all(probed.values()):
+        raise SizingError("no cell window was probed")
+    every = window.common({f"{name} at {corner}": replace(found, corner=f"{name} at {corner}")
+                           for name, windows in probed.items() for corner, found in windows.items()})
+    if every.empty:
+        return every, None, None
+    vcm = round((every.low + every.high) / 2, 2)
+    return every, vcm, min(vcm - every.low, every.high - vcm)
 
 
 def _resistors(design, c2_low):
@@ -356,3 +391,41 @@ def _resistors(design, c2_low):
 
 def _db(ratio: float) -> float:
     return 20 * math.log10(ratio)
+
+
+def cell_cost(t: Targets, calibrated: bandpass.Design, cap_unit: float, targets_hz: tuple[float, float]) -> dict:
+    """Corners of ideal cells at the plan's units, then with input capacitance, gm bandwidth or both, before and after recentring."""
+    plan = replace(calibrated, c1_low=2 * t.lp_c2_units * cap_unit, c2_low=t.lp_c2_units * cap_unit, poles=(), input_caps=())
+    ideal, _, _ = bandpass.calibrate(plan, *targets_hz, t.f_mid)
+    poles, caps = tuple(zip(t.cell_gm, t.cell_bandwidth)), tuple(zip(t.cell_gm, t.cell_input_c))
+    cases = {}
+    for name, changes in (("input capacitance", {"input_caps": caps}), ("gm bandwidth", {"poles": poles}),
+                          ("both", {"input_caps": caps, "poles": poles})):
+        trial = replace(ideal, **changes)
+        before = corners(bandpass.gm_c_cascade(trial), t.f_mid)
+        if "input_caps" in changes:
+            trial = replace(trial, c1_low=calibrated.c1_low, c2_low=calibrated.c2_low)
+        after, _, _ = bandpass.calibrate(trial, *targets_hz, t.f_mid)
+        cases[name] = {"before": before, "after": corners(bandpass.gm_c_cascade(after), t.f_mid),
+                       "low": after.gm_low / ideal.gm_low, "high": after.gm1_high / ideal.gm1_high}
+    return {"ideal": ideal, "ideal_corners": corners(bandpass.gm_c_cascade(ideal), t.f_mid), "cases": cases}
+
+
+def bias_for(gm: float, t: Targets) -> float:
+    """gm_triplet's bias current for a gm, from its measured points."""
+    return bandpass.along(gm, tuple(zip(t.cell_gm, t.cell_bias)))
+
+
+# A current step small enough for the corners to move linearly, large enough for the bisection's precision
+SENSITIVITY_STEP = 0.01
+
+
+def corner_sensitivities(design: bandpass.Design, f_mid: float) -> dict[str, tuple[float, float]]:
+    """d ln f / d ln I of f_low and f_high for each cell's current, by central differences of the network."""
+    found = {}
+    span = math.log((1 + SENSITIVITY_STEP) / (1 - SENSITIVITY_STEP))
+    for name in TRANSCONDUCTORS:
+        up = corners(bandpass.gm_c_cascade(design.branch(name, 1 + SENSITIVITY_STEP)), f_mid)
+        down = corners(bandpass.gm_c_cascade(design.branch(name, 1 - SENSITIVITY_STEP)), f_mid)
+        found[name] = (math.log(up.f_low / down.f_low) / span, math.log(up.f_high / down.f_high) / span)
+    return found

@@ -42,14 +42,26 @@ class Targets:
     lp_c2_units: int = 39
     hp_c_units: int = 78
 
-    # Transconductor
+    # Transconductor: gm_triplet's linear range and output conductance budgets
     linearisation: float = 3.5
     gm_over_go: float = 100.0
+
+    # gm_triplet in signoff/transconductor.toml on 2026-12-25 at its three bias currents (at 27 C): gm at
+    # tt_27, and the 3 dB bandwidth and input capacitance at their worst corners (sf_0 and fs_0 at 1.62 V)
+    cell_bias: tuple[float, ...] = (0.8152e-9, 1.630e-9, 4.717e-9)
+    cell_gm: tuple[float, ...] = (14.802e-9, 29.124e-9, 82.177e-9)
+    cell_bandwidth: tuple[float, ...] = (3.81e3, 6.57e3, 15.4e3)
+    cell_input_c: tuple[float, ...] = (0.668e-12, 0.682e-12, 0.708e-12)
+    noise_excess: float = 8.51
 
     # Followers, loads and wiring
     follower_gbw: float = 30e3
     follower_gain: float = 100.0
-    follower_slope: float = 1.5
+    # Tail current over 2 UT gm that a follower needs for its gain-bandwidth at the worst corner: the
+    # follower's sign-off run of 2026-12-25 reached 30.2 kHz to 30.7 kHz at fs_0 and 1.62 V with its tails
+    # 25 % above 2 x 1.210 UT gm, and 30.9 kHz to 31.9 kHz at 30 % above
+    follower_slope: float = 1.58
+    follower_tail_per_bias: float = 4.0
     wiring_c: float = 1e-12
     load_c: float = 20e-12
     load_r: float = 10e6
@@ -61,11 +73,13 @@ class Targets:
     # Bias
     reference_current: float = 10e-9
     mirror_error: float = 0.006
+    mirror_w: float = 20.0
+    mirror_l: float = 20.0
     temperature: float = 27.0
 
     # Devices of the headroom probe
-    input_w: float = 10.0
-    input_l: float = 2.0
+    input_w: float = 2.0
+    input_l: float = 8.0
     load_w: float = 20.0
     load_l: float = 2.0
     follower_input_w: float = 20.0
@@ -73,7 +87,8 @@ class Targets:
     follower_load_w: float = 20.0
     follower_load_l: float = 1.0
     saturation_v: float = 0.1
-    vcm_estimate: float = 0.87
+    headroom_peak: float = 0.17
+    vcm_estimate: float = 0.81
 
     def __post_init__(self):
         for item in fields(self):
@@ -97,6 +112,12 @@ class Targets:
             raise SizingError(f"f_low_spec {self.f_low_spec} Hz must lie below f_high_spec {self.f_high_spec} Hz")
         if not self.f_low_min < self.f_low_spec < self.f_low_max < self.f_high_min < self.f_high_spec < self.f_high_max:
             raise SizingError("the corner windows must hold their targets and must not overlap")
+        tables = (self.cell_bias, self.cell_gm, self.cell_bandwidth, self.cell_input_c)
+        if len({len(table) for table in tables}) != 1 or len(self.cell_bias) < 2:
+            raise SizingError("the cell's bias, gm, bandwidth and input capacitance tables need two or more points each, one for each bias")
+        for table in (self.cell_bias, self.cell_gm):
+            if any(b <= a for a, b in zip(table, table[1:])):
+                raise SizingError(f"the cell's bias and gm tables must rise point by point, got {table}")
         if len(self.noise_band) != 2 or not self.noise_band[0] < self.noise_band[1]:
             raise SizingError(f"noise band {self.noise_band} must run upwards")
         if self.mim_unit_um < 10.0:
@@ -124,6 +145,8 @@ def parse_setting(text: str, base: Targets) -> dict:
     if "=" not in text:
         raise SizingError(f"a setting must read NAME=VALUE, got {text!r}")
     name, value = (part.strip() for part in text.split("=", 1))
+    if not name:
+        raise SizingError(f"a setting must name its target before '=', and the target in {text!r} is empty")
     if not hasattr(base, name):
         raise SizingError(f"unknown target: {name}")
     default = getattr(base, name)
@@ -131,9 +154,19 @@ def parse_setting(text: str, base: Targets) -> dict:
         if isinstance(default, tuple):
             parsed = tuple(float(part) for part in value.split(","))
         elif isinstance(default, int):
-            parsed = int(value)
+            parsed = _whole(name, value)
         else:
             parsed = float(value)
+    except SizingError:
+        raise
     except ValueError:
         raise SizingError(f"{name}: {value!r} is not a number") from None
     return {name: parsed}
+
+
+def _whole(name: str, text: str) -> int:
+    """A whole number, also when written with a zero fraction (39.0)."""
+    number = float(text)
+    if not number.is_integer():
+        raise SizingError(f"{name}: {text!r} is not a whole number")
+    return int(number)

@@ -7,6 +7,8 @@ from dataclasses import dataclass
 
 import sympy as sp
 
+from .targets import SizingError
+
 s = sp.Symbol("s")
 k = sp.Symbol("k", positive=True)
 R1, R2, C1, C2, R, C = sp.symbols("R1 R2 C1 C2 R C", positive=True)
@@ -171,9 +173,9 @@ class BandPass:
 def band_pass(f_low: float, f_high: float) -> BandPass:
     """Centre, Q and the cut-offs rebuilt from them by (3.8)."""
     if not (math.isfinite(f_low) and math.isfinite(f_high)) or f_low <= 0:
-        raise ValueError(f"cut-offs must be positive and finite, got {f_low} Hz and {f_high} Hz")
+        raise SizingError(f"cut-offs must be positive and finite, got {f_low} Hz and {f_high} Hz")
     if f_low >= f_high:
-        raise ValueError(f"the lower cut-off {f_low} Hz must lie below the upper {f_high} Hz")
+        raise SizingError(f"the lower cut-off {f_low} Hz must lie below the upper {f_high} Hz")
     centre = math.sqrt(f_low * f_high)
     quality = centre / (f_high - f_low)
     root = math.sqrt(1 / (4 * quality**2) + 1)
@@ -201,5 +203,5 @@ class Prototype:
 def rc_corner(r: float, c: float) -> float:
     """1/(2 pi R C) of (2.1)."""
     if not (r > 0 and c > 0 and math.isfinite(r) and math.isfinite(c)):
-        raise ValueError(f"R and C must be positive and finite, got {r} Ohm and {c} F")
+        raise SizingError(f"R and C must be positive and finite, got {r} Ohm and {c} F")
     return 1 / (2 * math.pi * r * c)

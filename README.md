@@ -106,12 +106,18 @@ Each unit's two gate fingers are joined by a poly strap, which is contacted over
 
 `MimArray(w, l, counts)` holds one capacitor for each count, named a, b and on, built from cap_mim_m3_1 units with a capm plate of w by l (10 um to 30 um each). The active units fill the most nearly square grid of exactly their number, and each capacitor owns pairs of slots that mirror each other through the grid's centre, spread over the grid, so every capacitor's centroid is the centre. An odd count takes the middle slot, so at most one count may be odd, and only when the total is odd. A ring of dummy units surrounds the grid, and the dummies' plates are both on dum.
 
-Every unit has its own met3 bottom plate, 0.14 um larger than capm. The top plate is reached by a met4 strap 0.33 um wide over a column of three via3 at the plate's top edge, and the bottom plate by a met3 tab at its lower edge. Straps and tabs end on met2 buses in the channels between rows, and each net's buses meet on a met1 link left of the array, which carries the net's pin. No wire crosses a plate other than its own strap. Plates are 1.2 um apart (capm.2b), and every other met3 stays 1.34 um from capm (capm.11).
+Every unit has its own met3 bottom plate, 0.14 um larger than capm. The top plate is reached by a met4 strap 0.33 um wide over a column of three via3 at the plate's top edge, and the bottom plate by a met3 tab at its lower edge. Straps and tabs drop through via2 to met2 landings on one row in the middle of the channel between two rows of plates. Plates are 1.2 um apart (capm.2b), and the met3 on the landing row keeps 1.34 um from capm (capm.11), which makes the channel 3.18 um high and the pitch 11.48 um by 13.18 um (151.3 um2 a site) for one or two capacitors.
+
+The met2 buses of a channel run the whole row beside the landing row, 0.26 um wide at a 0.4 um pitch, clear of the plates. Bottom-plate buses run below the landing row and top-plate buses above it, with a dum bus between the groups and another between the top-plate buses and the row above, so no top plate's bus runs beside a bottom plate's bus or edge. A landing joins the nearest bus in met2 and steps under the others in met1, which never enters a plate (capm.10). Each net's buses meet on a met1 link left of the array, which carries the net's pin. The left end dummies run along the landing row to the dum link, and the right ones join a met2 bus under the right dummy column, the only met2 under a plate. No wire crosses a plate in met4 other than its own strap. With three or more capacitors the channel grows to hold the buses.
+
+The plan asked for the buses under the plates, so that the pitch would fall toward the rule limit. The channel that the top plate's met3 pad needs (1.34 um each side of it) already holds the buses of two capacitors, so the pitch reaches the 151.3 um2 floor that the pad sets without any bus under an active plate.
 
 | Port | Net |
 |---|---|
 | top_a, bot_a, top_b, bot_b and on | the top and bottom plates of each capacitor |
 | dum | both plates of every dummy unit, to be tied to a quiet supply |
+
+`MimArray.pitch()` and `MimArray.footprint()` give the pitch and the bounding box in nm without drawing, and tests/test_mim.py holds the footprint equal to the drawn box. The band-pass's arrays at the plan's counts, (78, 39) and (78, 78), measure 175.86 um by 145.48 um and 175.86 um by 185.02 um. They passed DRC and LVS in a scratch run on 2026-12-25 and are not signed off. In that run Magic extracted 184 fF and 249 fF between the two top plates of each array and 256 fF and 392 fF between the bottom plates, about 1 % to 2.3 % of a capacitor, which the gallery's bench cannot see. A dum bus between the two top buses would cut it at a 3.85 um channel (159 um2 a site), and the band-pass layout must count it.
 
 In SPICE the top plate comes first, and each capacitor is one kit device line with its unit count as m. At most 400 active units are drawn.
 
@@ -146,33 +152,41 @@ signoff/primitives.toml includes signoff/primitives.limits.toml, the locked limi
 
 The testbench benches/primitives/fet.sp measures fet.id_ratio, the drain current of each extracted transistor (the ringed ones too) over that of a kit device line of the same W, L and fingers in the same deck, at 0.9 V gate and drain, over the 11 corners. benches/primitives/mirror.sp measures mirror.ratio_err_pct, the signed error of each mirror's output current against its ratio, with the input at its design current and the output held at the input's voltage by a unity VCVS through a 0 V ammeter. benches/primitives/pair.sp measures pair.offset_uv, the differential input at which the two drain currents of each pair cross, with an ideal 1 uA tail, both inputs about 0.9 V and both drains held at one voltage (1.2 V for the nfet pair, 0.5 V for the pfet pair), swept over plus and minus 2 mV in 4 uV steps. The kit's devices carry no mismatch in this bench, so the offset is the layout's own. benches/primitives/mim.sp drives one capacitor's top plate with 1 V AC at 1 kHz while every other port sits at AC ground through a 0 V source, and reads the plate-to-plate capacitance from the current into the bottom plate. mim.c_err_pct compares it with the unit count times a kit unit measured the same way in the same deck, and mim.ratio_err_pct compares the two capacitors of a split array with the drawn ratio. The mirrors and the pairs are extracted with parasitics = "rc", so that wiring resistance counts. tests/test_ring_mirror.py runs the bench's method on kit devices with the drawn ratios (0 %) and with one output finger more and one fewer (+12.5 % and -12.5 % for 1:4, +16.7 % and -16.7 % for 2:3), and tests/test_pair.py runs the pair bench's method on kit devices with a 1 mV source in series with one gate, which must read -1000 uV (and +500 uV for -0.5 mV). tests/test_mim.py runs the MIM bench on kit units with one unit more and one fewer than drawn in either capacitor (+6.25 %, +12.5 % and -6.25 % in c_err_pct, +12.5 % and -11.1 % in ratio_err_pct), and with a 50 fF capacitor from a top plate to dum, which must not count.
 
-`signoff run signoff/primitives.toml` ends in SIGNOFF PASS since step 5 of the plan. In its run on 2026-12-25 at step 5, over the 11 corners:
+`signoff run signoff/primitives.toml` ends in SIGNOFF PASS since step 5 of the plan. In its run on 2026-12-25 at step 5, over the 11 corners (the MIM rows from the run of 2026-12-25 at step 7a, after the buses moved):
 
 | Figure | Worst | Where | Limit |
 |---|---|---|---|
 | fet.id_ratio | 1.000 | every corner | 0.97 to 1.03 |
 | mirror.ratio_err_pct | +0.0195 % | pfet 2:3 at ff_0 | -1 % to +1 % |
 | pair.offset_uv | -0.88 uV | one-row nfet pair at fs_70 | -100 uV to +100 uV |
-| mim.c_err_pct | +0.233 % | 16 units at tt_27 | -2 % to +2 % |
-| mim.ratio_err_pct | +0.040 % | 1:1 at tt_27 | -0.5 % to +0.5 % |
+| mim.c_err_pct | +0.229 % | 16 units at tt_27 | -2 % to +2 % |
+| mim.ratio_err_pct | +0.0033 % | 1:1 at tt_27 | -0.5 % to +0.5 % |
 
-The mirror and pair errors come from wiring resistance alone, because the schematic is exact, the kit's devices carry no mismatch here, and the mirror's output is held at the input's voltage. They say nothing of mismatch or of a mirror's output conductance at another drain voltage. The MIM error is the coupling that Magic extracts beside the units, about 0.2 % of each. The locked corners leave the capacitors typical, so the MIM, mirror and pair benches were also run outside CI with `signoff sim` on a scratch configuration at tt_27 with cap and res low and with both high, at ss_0 and 1.62 V with both high, and at ff_70 and 1.62 V with both low. The worst figures there were +0.266 % and +0.046 % for the MIM rows (cap low), +0.019 % for the mirrors and -0.88 uV for the pairs. The mirror and pair benches also ran at ss_0, sf_0, fs_0 and ff_70 with 1.62 V through `signoff sim --at vdd=1.62`, with at most +0.019 % and -0.88 uV.
+The mirror and pair errors come from wiring resistance alone, because the schematic is exact, the kit's devices carry no mismatch here, and the mirror's output is held at the input's voltage. They say nothing of mismatch or of a mirror's output conductance at another drain voltage. The MIM error is the coupling that Magic extracts beside the units, about 0.2 % of each. The locked corners leave the capacitors typical, so the MIM, mirror and pair benches were also run outside CI with `signoff sim` on a scratch configuration at tt_27 with cap and res low and with both high, at ss_0 and 1.62 V with both high, and at ff_70 and 1.62 V with both low. The worst figures there were +0.262 % and +0.0038 % for the MIM rows (cap low, at step 7a), +0.019 % for the mirrors and -0.88 uV for the pairs. The mirror and pair benches also ran at ss_0, sf_0, fs_0 and ff_70 with 1.62 V through `signoff sim --at vdd=1.62`, with at most +0.019 % and -0.88 uV.
 
 Two [[fault]] entries rebuild the views from a patched copy and expect `make check-layout` to fail. tests/faults/delete_guard_ring_segment.patch leaves the right-hand segment out of every ring, and the check must print "is open". tests/faults/break_centroid.patch places the pair's units AABB in place of ABBA, and the check must print "centroids differ". It is the one-row nfet pair that fails, with its centroids 5.2 um apart. The two-row pfet pair becomes AABB over BBAA, which is a cross-coupled placement with one centroid, so the check passes it. tests/faults/short_mim_plate.patch joins the met4 strap of the first active unit of every array to its own bottom plate through a via3 on a met3 patch, and lvs must fail.
 
 ## The transconductor
 
-The first block is the linearised nfet transconductor, an offset-pair triplet in renlet/blocks/transconductor.py, with the split-tail and stacked forms described beside it. Its page is [Transconductor](doc/transconductor.md). `make views` writes the three schematics to build/transconductor, the committed copies in views/transconductor are held equal to them by a `[[rebuilt]]` entry, and signoff/transconductor.toml runs the benches in benches/transconductor over 15 corners and 40 mismatch samples, with the project's own limits in signoff/transconductor.limits.toml. The cell has no layout yet, so its rows are held on the schematic and its layout items are pending.
+The first block is the linearised nfet transconductor, an offset-pair triplet in renlet/blocks/transconductor.py, with the split-tail and stacked forms described beside it. Its page is [Transconductor](doc/transconductor.md). `make views` writes the three schematics to build/transconductor, and the committed copies in views/transconductor are held equal to them by a `[[rebuilt]]` entry. The benches in benches/transconductor run the cell at the three bias currents of the band-pass (4.991 nA, 1.640 nA and 0.807 nA at 27 C, from the sizing study) with vcm at 0.82 V. signoff/transconductor.toml holds them over 15 corners and 40 mismatch samples to the locked limits in signoff/transconductor.limits.toml, and to the project's own rows for the high-pass currents and the rival forms in signoff/transconductor.own.toml. The cell has no layout yet, so its rows are held on the schematic and its layout items are pending.
+
+## The followers
+
+The low-pass follower, the high-pass follower and the output buffer are five-transistor OTAs with nfet inputs in renlet/blocks/follower.py, used in unity gain. Their page is [Followers](doc/follower.md). `make views` writes their schematics to build/follower, and a `[[rebuilt]]` entry holds the committed copies in views/follower equal to them. signoff/follower.toml runs the benches in benches/follower over 15 corners and 40 mismatch samples against signoff/follower.limits.toml, the project's own limits from the sizing study. The cells have no layout yet.
+
+## The bias branches
+
+`bias_branches` in renlet/blocks/bias.py copies the PTAT reference on ibias into every cell's bias pin: an nfet reference, one nfet branch into a pfet master diode, and eight pfet outputs on its gate line, each a series ladder of identical units near strong inversion. Its page is [Bias branches](doc/bias.md). `make views` writes build/bias/bias_branches.spice, a `[[rebuilt]]` entry holds views/bias equal to it, and signoff/bias.toml runs benches/bias over 15 corners and 40 mismatch samples with the project's own limits in signoff/bias.limits.toml. The cell has no layout yet, so its rows are held on the schematic. Its outputs are still tuned to the sizing study's currents from before this step, which signoff/pending lists.
 
 ## The sizing study
 
-`make sizing` runs `python -m renlet.sizing`, which carries the thesis's Sallen-Key equations to the gm-C band-pass: section frequencies, MIM unit counts, transconductances, bias currents, the PTAT reference, vcm, the corner budget, linearity, noise and dynamic range. It prints each step as it runs and writes [Band-pass sizing](doc/sizing.md), which also tells you how to change a target. The MIM spread comes from the kit's parameter files, and vcm and the slope factors come from an ngspice probe of the kit's devices at the eleven corners and the four 1.62 V crossings, one ngspice run per corner in build/sizing/probe. The run takes about 15 s on 8 cores.
+`make sizing` runs `python -m renlet.sizing`, which carries the thesis's Sallen-Key equations to the gm-C band-pass: section frequencies, MIM unit counts, transconductances with the transconductor's input capacitance and gm bandwidth in the network, bias currents, the sensitivity of each corner to each cell's current, the mismatch of the bias branches on both of the kit's model sets, vcm, the corner budget, linearity, noise, dynamic range and the block's area forecast. It prints each step as it runs and writes [Band-pass sizing](doc/sizing.md), which also tells you how to change a target. The MIM spread comes from the kit's parameter files, and the slope factors from an ngspice probe of the kit's devices at the eleven corners and the four 1.62 V crossings, one ngspice run per corner in build/sizing/probe. vcm comes from `renlet/sizing/window.py`, which sweeps vcm on each cell's own schematic at the 15 corners and finds where every device that must stay saturated keeps 100 mV (`python -m renlet.sizing.window NA...` runs it on gm_triplet alone). The run takes about two minutes on 8 cores.
 
-tests/test_sizing.py holds each figure against a hand calculation, and tests/test_sizing_spice.py holds the cascade's corners, its noise, its HD3 and the MIM spread against ngspice runs of the decks in tests/cases. tests/test_sizing.py::test_report_is_current runs the study and fails while doc/sizing.md differs from what it writes.
+tests/test_sizing.py holds each figure against a hand calculation, and tests/test_sizing_spice.py holds the cascade's corners, its noise, its HD3 and the MIM spread against ngspice runs of the decks in tests/cases. tests/test_sizing_window.py holds the window probe against the transconductor's op bench, and tests/test_sizing_mismatch.py the predicted mismatch of a bias branch against a 200-sample ngspice run on each model set. tests/test_sizing.py::test_report_is_current runs the study and fails while doc/sizing.md differs from what it writes.
 
 ## CI
 
-`.ci/run` installs make from Debian's packages, checks that the tools above are on the machine, and runs `make test`, `make views`, `make check-layout` on the unpatched cells and then `make signoff`, which signs off signoff/primitives.toml and signoff/transconductor.toml. It fails when a layout check fails or a sign-off ends in FAIL or ERROR, and it passes with an empty HOME.
+`.ci/run` installs make from Debian's packages, checks that the tools above are on the machine, and runs `make test`, `make views`, `make check-layout` on the unpatched cells and then `make signoff`, which signs off signoff/primitives.toml, signoff/transconductor.toml, signoff/follower.toml and signoff/bias.toml. It fails when a layout check fails or a sign-off ends in FAIL or ERROR, and it passes with an empty HOME.
 
 The times below come from `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone of main with the locked limits beside it, on an 8-core machine on 2026-12-25. The unit tests take about half of it, because the sizing study's probe runs 15 ngspice decks and the tests run a dozen more, and `make signoff` took about 17 s for the gallery and 48 s more for the transconductor on 8 cores at step 6. Step 3 was not timed on 2 cores.
 

@@ -7,16 +7,16 @@ emg_bandpass is a unity-gain Sallen-Key low-pass followed by a unity-gain Sallen
 |---|---|
 | Section frequencies | low-pass 1139.1 Hz, high-pass 200.9 Hz (Butterworth, ideal) |
 | Nominal corners | 195.3 Hz and 1171.8 Hz |
-| Midband gain | -1.27 dB at 489.9 Hz, rated load on vout |
-| Capacitors | low-pass C1 16.07 pF, C2 8.04 pF; high-pass C1 = C2 = 16.07 pF |
-| MIM units | 273 units of 10 um, 56.3 pF |
-| Transconductances | low-pass 82.17 nS (three cells), high-pass 28.40 nS and 14.20 nS |
+| Midband gain | -1.52 dB at 489.9 Hz, rated load on vout |
+| Capacitors | low-pass C1 18.34 pF, C2 6.59 pF; high-pass C1 = C2 = 16.07 pF (MIM only) |
+| MIM units | 277 units of 10 um, 57.1 pF |
+| Transconductances | low-pass 86.83 nS (three cells), high-pass 29.31 nS and 14.65 nS |
 | PTAT reference I27 | 10.0 nA at 27 C |
-| Supply current | 0.756 uA at 27 C, reference included |
-| vcm | 0.87 V, window 0.768 V to 0.969 V |
-| Output noise | 128.9 uV rms, 100 Hz to 2000 Hz |
-| Dynamic range | 58.0 dB at 1 % THD and 290 mVpp |
-| Filter HD3 | -47.0 dB at 200 mVpp (target -46.5 dB) |
+| Supply current | 1.179 uA at 27 C, reference included |
+| vcm | 0.82 V, window 0.791 V to 0.849 V |
+| Output noise | 124.9 uV rms, 100 Hz to 2000 Hz |
+| Dynamic range | 58.3 dB at 1 % THD and 290 mVpp |
+| Filter HD3 | -46.8 dB at 200 mVpp (target -46.5 dB) |
 | Corner margin | 1.64% at every stacked edge |
 
 ## The thesis's equations
@@ -73,137 +73,185 @@ The full network at the same stacks (every MIM capacitor and every bias current 
 
 | Stack | f_low | f_high | Midband gain |
 |---|---|---|---|
-| cap_high, shares low | 161.1 Hz | 986.0 Hz | -1.37 dB |
-| cap_low, shares high | 234.4 Hz | 1424.8 Hz | -1.33 dB |
+| cap_high, shares low | 163.4 Hz | 1000.6 Hz | -1.50 dB |
+| cap_low, shares high | 232.3 Hz | 1388.3 Hz | -1.66 dB |
 
 ## Sections, capacitors and transconductors
 
-The low-pass uses gm1 = gm2 and C1 = 2 C2, and its floating R2 is two transconductors, one driving each end. The high-pass uses C1 = C2 and gm2 = gm1 / 2. The capacitors are whole numbers of MIM units, and each section's gm then follows from f = gm / (2 pi sqrt(C1 C2)) in the low-pass and f = sqrt(gm1 gm2) / (2 pi C) in the high-pass. Each transconductor has gm/go = 100, and each follower is a five-transistor OTA with a gain of 100 and a gain-bandwidth of 30 kHz into the capacitors on its output. With these in the network, the section gm must move by +1.03% (low-pass) and -1.01% (high-pass) to hold the nominal corners.
+The low-pass uses gm1 = gm2 and its floating R2 is two transconductors, one driving each end. The high-pass uses C1 = C2 and gm2 = gm1 / 2. The capacitors are whole numbers of MIM units, and each section's gm then follows from f = gm / (2 pi sqrt(C1 C2)) in the low-pass and f = sqrt(gm1 gm2) / (2 pi C) in the high-pass. Each transconductor has gm/go = 100, and each follower is a five-transistor OTA with a gain of 100 and a gain-bandwidth of 30 kHz into the capacitors on its output.
+
+Each input of gm_triplet carries 0.71 pF to ground at the low-pass cells' current, so the low-pass node x holds three inputs (2.12 pF) and node y two (1.42 pF). With C2' = C2 + Cy and Cx on x, the unity-gain section has Q = sqrt(C2' (C1 + Cx)) / (Cx + 2 C2'). C2 is therefore drawn 7 units smaller than the 39 units of the plan, so that C2' stays near its value, and C1 is drawn with the units that bring Q back to 0.7071 (Q = 0.7056 with whole units). The high-pass capacitors keep their units, because its cell inputs sit on floating capacitors. The followers' own input capacitance is not counted. With the cells, output conductance and followers in the network, the section gm must move by +0.11% (low-pass) and +2.14% (high-pass) from the ideal sections to hold the nominal corners.
 
 | Element | Value | Units or resistance | Ideal sections |
 |---|---|---|---|
-| low-pass C1 | 16.072 pF | 78 units |  |
-| low-pass C2 | 8.036 pF | 39 units |  |
+| low-pass C1 | 18.338 pF | 89 units |  |
+| low-pass C2 | 6.593 pF | 32 units |  |
 | high-pass C1, C2 | 16.072 pF each | 78 units each |  |
-| low-pass gm1, gm2 | 82.17 nS | 12.17 MOhm | 81.33 nS |
-| high-pass gm1 | 28.40 nS | 35.21 MOhm | 28.69 nS |
-| high-pass gm2 | 14.20 nS | 70.42 MOhm | 14.35 nS |
+| low-pass gm1, gm2 | 86.83 nS | 11.52 MOhm | 86.74 nS |
+| high-pass gm1 | 29.31 nS | 34.12 MOhm | 28.69 nS |
+| high-pass gm2 | 14.65 nS | 68.24 MOhm | 14.35 nS |
 
 The followers are sized for the sum of the capacitors on their outputs, which overstates the load that the low-pass follower sees through the high-impedance nodes behind its capacitors.
 
 | Follower | Load | gm |
 |---|---|---|
-| low-pass follower | 33.14 pF | 6.247 uS |
+| low-pass follower | 35.41 pF | 6.675 uS |
 | high-pass follower | 1.00 pF | 0.188 uS |
 | output buffer | 21.00 pF | 3.958 uS |
 
+## What the transconductor costs the band-pass
+
+gm_triplet's load mirror puts a pole in its gm, and the pole moves with the cell's current, so the high-pass cells are slower than the low-pass ones. Each cell input also carries capacitance to ground. A sign-off run of the transconductor on 2026-12-25 with vcm at 0.87 V measured both at three bias currents (at vcm 0.82 V the cell's gm is about 0.5 % lower), each at its worst corner (the bandwidth at sf_0 and the capacitance at fs_0, both at 1.62 V), and gm at tt_27. The network takes each cell's pole and input capacitance at its own gm, straight in log-log between these points, and places the capacitance on every cell input that is not driven from vin or vcm. The same table gives each cell's bias current for its gm.
+
+| Bias at 27 C | gm at tt_27 | 3 dB bandwidth | Input capacitance |
+|---|---|---|---|
+| 0.8152 nA | 14.802 nS | 3.81 kHz | 0.668 pF |
+| 1.63 nA | 29.124 nS | 6.57 kHz | 0.682 pF |
+| 4.717 nA | 82.177 nS | 15.40 kHz | 0.708 pF |
+
+The next table starts from ideal cells at the plan's units (78 and 39 in the low-pass), whose corners are 195.30 Hz and 1171.81 Hz with -1.27 dB at midband. It gives the corners with the cells' figures added at the same gm, then the gm that recentres them (with the low-pass units above wherever the input capacitance is counted) and the midband gain that remains. The input capacitance lowers the midband gain, because each high-pass cell input forms a divider with the floating capacitor that feeds it, and the bandwidth raises it, because the lagging cells peak the response.
+
+| Added to ideal cells | f_low before recentring | f_high before recentring | low-pass gm | high-pass gm | Midband gain after |
+|---|---|---|---|---|---|
+| input capacitance | 173.7 Hz (-11.08%) | 966.7 Hz (-17.50%) | +13.21% | +6.73% | -2.36 dB |
+| gm bandwidth | 202.9 Hz (+3.87%) | 1258.0 Hz (+7.36%) | -7.04% | -3.67% | -0.37 dB |
+| both | 180.7 Hz (-7.50%) | 1014.4 Hz (-13.44%) | +5.85% | +3.20% | -1.52 dB |
+
 ## Midband gain and the vout load
 
-The ideal Butterworth cascade at the nominal corners has -0.27 dB at 489.9 Hz. The network with output conductance, real followers and the rated load has -1.27 dB, against a limit of -1.5 dB. With the same gm and no output conductance it would have -0.91 dB and corners at 192.0 Hz and 1147.8 Hz, so gm/go = 100 costs 0.36 dB and the calibration of gm absorbs its corner shift.
+The ideal Butterworth cascade at the nominal corners has -0.27 dB at 489.9 Hz. The network with output conductance, real followers and the rated load has -1.52 dB, against a limit of -1.5 dB. With the same gm and no output conductance it would have -1.16 dB and corners at 192.1 Hz and 1148.1 Hz, so gm/go = 100 costs 0.37 dB and the calibration of gm absorbs its corner shift.
 
-At the stacked corners the gain falls to -1.37 dB, which leaves little room. The gain rises with the cells' own gain (at the same gm, so the corners move a little):
+At the stacked corners the gain falls to -1.66 dB, which leaves little room. The gain rises with the cells' own gain (at the same gm, so the corners move a little):
 
 | gm/go | follower gain 100 | follower gain 300 |
 |---|---|---|
-| 100 | -1.27 dB | -1.07 dB |
-| 200 | -1.09 dB | -0.88 dB |
-| 400 | -1.00 dB | -0.79 dB |
+| 100 | -1.52 dB | -1.32 dB |
+| 200 | -1.34 dB | -1.14 dB |
+| 400 | -1.25 dB | -1.04 dB |
 
 The output buffer sits outside both loops, so the load on vout changes the gain and leaves the corners alone.
 
 | vout load | Midband gain | f_low | f_high |
 |---|---|---|---|
-| rated (20 pF and 10 MOhm) | -1.274 dB | 195.30 Hz | 1171.81 Hz |
-| unloaded | -1.058 dB | 195.32 Hz | 1172.46 Hz |
-| 20 pF alone | -1.059 dB | 195.30 Hz | 1171.77 Hz |
-| 10 MOhm alone | -1.272 dB | 195.32 Hz | 1172.46 Hz |
+| rated (20 pF and 10 MOhm) | -1.525 dB | 195.30 Hz | 1171.81 Hz |
+| unloaded | -1.309 dB | 195.32 Hz | 1172.42 Hz |
+| 20 pF alone | -1.310 dB | 195.30 Hz | 1171.77 Hz |
+| 10 MOhm alone | -1.523 dB | 195.32 Hz | 1172.42 Hz |
 
-At 10 kHz the gain is 53.7 dB below midband, against the 30 dB of the stretch row. That figure sits near a notch. Above it the low-pass follower's output impedance lets C1 carry the input through, and the least attenuation from 10 kHz to 100 kHz is 42.7 dB, at 20.4 kHz.
+At 10 kHz the gain is 49.6 dB below midband, against the 30 dB of the stretch row. That figure sits near a notch. Above it the low-pass follower's output impedance lets C1 carry the input through, and the least attenuation from 10 kHz to 100 kHz is 47.0 dB, at 14.3 kHz.
 
 ## Bias currents
 
-A linearised weak-inversion pair has Gm = I / (2 n UT L), with I its total tail current, n the slope factor and L the linearisation factor (3.5). The slope factor of the input nfet (W/L 10/2, gate at 0.87 V and source raised a gate voltage below it) is 1.215 at tt_27 from the probe, and UT is 25.86 mV at 27 C. A follower's tail current is 2 n UT gm with the follower input's n of 1.210. Each split-tail cell's degeneration replica is budgeted at half of its tail current. Every current is PTAT, I = I27 (T + 273.15) / 300.15 K, mirrored from the one reference of 10.0 nA at 27 C.
+gm_triplet's gm follows its bias current, and each cell's bias comes from the measured points in the table above. Its tails carry 2.667 times the bias (eight tail units against three reference units). In weak inversion a pair whose sides differ in size by r gives 2 r / (1 + r)^2 of its tail over n UT, so the triplet gives gm = 0.2396 I / (n UT) for its total tail I. With the probe's n of 1.222 for its input unit (W/L 2/8, gate at 0.81 V) that predicts 11.45 nA of tail for the low-pass cell against 13.31 nA from the measured points, which are the ones used. A follower's tail current is 2 n UT gm with n = 1.58 (UT is 25.86 mV at 27 C). The probe gives 1.216 for the follower input at tt_27, but at its operating point the input pair's Id / (gm UT) is 1.40 to 1.44, and the follower's sign-off run of 2026-12-25 needed its tails 25 % to 30 % above 2 x 1.210 UT gm to reach 30 kHz at fs_0 and 1.62 V, so the larger figure is used. Its bias pin takes 1/4 of it. Every current is PTAT, I = I27 (T + 273.15) / 300.15 K, mirrored from the one reference of 10.0 nA at 27 C.
 
-| Branch | Current at 27 C | Ratio to I27 |
+| Cell | Bias pin at 27 C | Ratio to I27 | Tail | Supply |
+|---|---|---|---|---|
+| low-pass gm1 (vin to x) | 4.991 nA | 0.4991 | 13.31 nA | 18.30 nA |
+| low-pass gm2, x to y | 4.991 nA | 0.4991 | 13.31 nA | 18.30 nA |
+| low-pass gm2, y to x | 4.991 nA | 0.4991 | 13.31 nA | 18.30 nA |
+| high-pass gm1 (output to x) | 1.640 nA | 0.1640 | 4.37 nA | 6.02 nA |
+| high-pass gm2 (y to vcm) | 0.807 nA | 0.0807 | 2.15 nA | 2.96 nA |
+| low-pass follower | 136.383 nA | 13.6383 | 545.53 nA | 681.91 nA |
+| high-pass follower | 3.852 nA | 0.3852 | 15.41 nA | 19.26 nA |
+| output buffer | 80.883 nA | 8.0883 | 323.53 nA | 404.42 nA |
+| reference |  |  |  | 10.00 nA |
+| total from vdd |  |  |  | 1179.5 nA |
+
+## Corner sensitivities
+
+Each cell's current moves the corners through its gm and its pole. The sensitivities below are d ln f / d ln I, from central differences of the whole network with one cell's current at 0.99 and 1.01 times its value. Each column adds up to about 1, because both corners scale with every current together.
+
+| Cell | f_low | f_high |
 |---|---|---|
-| low-pass gm1 (vin to x) | 18.08 nA | 1.808 |
-| low-pass gm2, x to y | 18.08 nA | 1.808 |
-| low-pass gm2, y to x | 18.08 nA | 1.808 |
-| high-pass gm1 (output to x) | 6.25 nA | 0.625 |
-| high-pass gm2 (y to vcm) | 3.12 nA | 0.312 |
-| low-pass follower | 391.19 nA | 39.119 |
-| high-pass follower | 11.80 nA | 1.180 |
-| output buffer | 247.86 nA | 24.786 |
-| degeneration replicas | 31.81 nA | 3.181 |
-| reference | 10.00 nA | 1.000 |
-| total from vdd | 756.3 nA |  |
+| low-pass gm1 (vin to x) | +0.0389 | +0.4905 |
+| low-pass gm2, x to y | +0.1307 | +0.7042 |
+| low-pass gm2, y to x | -0.1250 | -0.2678 |
+| high-pass gm1 (output to x) | +0.1528 | -0.0946 |
+| high-pass gm2 (y to vcm) | +0.7894 | +0.1391 |
 
-## Bias mirror branches
+## Bias branches on both model sets
 
-The kit's mismatch model moves only the threshold, by 3.356 mV um / sqrt(W L) for nfet_01v8. A weak-inversion mirror branch and its reference device of equal area give a current error of sqrt(2) sigma(Vth) / (n UT), with n = 1.486 for an nfet whose source is at vss. For 0.6% at 1 sigma each device needs W L = 423 um2, and the 6 devices (one branch for each transconductor and the reference) take 2540 um2. W/L 21.5/20 is one such device. Branches that share the reference are correlated by 0.50.
+signoff simulates the kit's continuous models, in which mismatch moves only the threshold. The binned models also vary voff, toxe and nfactor, which in weak inversion nearly doubles a branch's error. renlet/sizing/mismatch.py reads every term from the kit's files, the width factor of the nfet_01v8 threshold included, and sizes each branch and its equal reference for 0.6% at 1 sigma on the continuous set in two forms: one wide device deep in weak inversion, and a series stack of 0.42/20 units in strong inversion at 0.2 V of overdrive. The table gives each form's area a device, the drain headroom it needs, and its error on both sets, with n = 1.539 for a 20/20 nfet diode from the probe. tests/test_sizing_mismatch.py holds the predicted error of one branch against a 200-sample ngspice run on each set.
+
+| Branch | Current at 27 C | Weak inversion (continuous and binned) | Series stack (continuous and binned) |
+|---|---|---|---|
+| low-pass gm1 (vin to x) | 4.991 nA | 18.69/20, 374 um2, 0.60% and 1.46% | 22 x 2 of 0.42/20, 370 um2, 0.41% and 0.38% |
+| low-pass gm2, x to y | 4.991 nA | 18.69/20, 374 um2, 0.60% and 1.46% | 22 x 2 of 0.42/20, 370 um2, 0.41% and 0.38% |
+| low-pass gm2, y to x | 4.991 nA | 18.69/20, 374 um2, 0.60% and 1.46% | 22 x 2 of 0.42/20, 370 um2, 0.41% and 0.38% |
+| high-pass gm1 (output to x) | 1.640 nA | 18.69/20, 374 um2, 0.60% and 1.46% | 34 x 1 of 0.42/20, 286 um2, 0.47% and 0.43% |
+| high-pass gm2 (y to vcm) | 0.807 nA | 18.69/20, 374 um2, 0.60% and 1.46% | 69 x 1 of 0.42/20, 580 um2, 0.33% and 0.30% |
+| low-pass follower | 136.383 nA | 49.95/20, 999 um2, 0.36% and 0.89% | 3 x 7 of 0.42/20, 176 um2, 0.58% and 0.54% |
+| high-pass follower | 3.852 nA | 18.69/20, 374 um2, 0.60% and 1.46% | 29 x 2 of 0.42/20, 487 um2, 0.36% and 0.33% |
+| output buffer | 80.883 nA | 29.63/20, 593 um2, 0.47% and 1.16% | 4 x 6 of 0.42/20, 202 um2, 0.55% and 0.51% |
+
+The weak-inversion form needs about 0.1 V of drain headroom and the stack 0.2 V. On the binned set only the stack holds 0.6%, because voff does not act in strong inversion. Branches that share one reference are correlated by 0.50. With every branch at 0.6% and the sensitivities above, the corners spread as follows.
 
 | Figure | 3 sigma |
 |---|---|
-| f_high, from gm1 and both halves of gm2 | 1.49% |
-| f_low, from gm1 and gm2 | 1.56% |
+| f_high, from every cell's current | 1.70% |
+| f_low, from every cell's current | 1.64% |
 | the two halves of the floating R2 | 1.80% |
+
+## Area forecast
+
+The forecast draws every transistor of each cell as the project's own fingered device, adds 40% for wiring inside the cell and one guard ring for each polarity, and takes the MIM arrays from the generator's unit pitch and grid with their dummy rings and link columns. tests/test_sizing.py::test_area_forecast_against_generated_array holds the MIM forecast within 5 % of generated arrays.
+
+| Part | Forecast | Budget | Detail |
+|---|---|---|---|
+| MIM arrays | 59,302 um2 | 58,000 um2 | mim_89to32_w10_l10 26,513 um2, mim_78to78_w10_l10 32,789 um2 |
+| transconductors | 42,917 um2 | 35,000 um2 | 5 cells of 8,583 um2 (5,780 um2 of devices) |
+| bias branches | 38,787 um2 | 5,000 um2 | bias_branches 38,787 um2 |
+| followers and buffer | 4,029 um2 | 5,000 um2 | follower_lp 1,423 um2, follower_hp 1,183 um2, buffer_out 1,423 um2 |
+| rails, ports and wiring | 5,000 um2 | 5,000 um2 | the plan's allowance, not forecast |
+| whole block | 150,037 um2 | 108,000 um2 (limit 120,000 um2) |  |
 
 ## Linearity and THD
 
-The filter must reach 1 % THD (-40 dB) at 290 mVpp or more. With HD3 rising as the square of the amplitude, that puts the target at -46.5 dB for 200 mVpp. Each transconductor is taken as i = Gm V_L tanh(v / V_L) with V_L = 2 n UT L = 220.0 mV (62.9 mV for a plain pair), whose gm falls by 10 % at 72.0 mV (20.6 mV plain). The third harmonic of each cell is injected at its output and carried to vout through the linear network at three times the signal frequency.
+The filter must reach 1 % THD (-40 dB) at 290 mVpp or more. With HD3 rising as the square of the amplitude, that puts the target at -46.5 dB for 200 mVpp. Each transconductor is taken as i = Gm V_L tanh(v / V_L) with V_L = 2 n UT L = 221.2 mV (63.2 mV for a plain pair), whose gm falls by 10 % at 72.4 mV (20.7 mV plain). The third harmonic of each cell is injected at its output and carried to vout through the linear network at three times the signal frequency.
 
 | Transconductor | Peak input at 200 mVpp | Own HD3 | HD3 at vout |
 |---|---|---|---|
-| low-pass gm1 (vin to x) | 38.8 mV | -51.7 dB | -66.7 dB |
-| low-pass gm2, x to y | 32.9 mV | -54.6 dB | -62.2 dB |
-| low-pass gm2, y to x | 32.9 mV | -54.6 dB | -71.0 dB |
-| high-pass gm1 (output to x) | 28.7 mV | -57.0 dB | -82.7 dB |
-| high-pass gm2 (y to vcm) | 104.6 mV | -34.5 dB | -48.9 dB |
+| low-pass gm1 (vin to x) | 47.4 mV | -48.3 dB | -62.0 dB |
+| low-pass gm2, x to y | 32.5 mV | -54.9 dB | -62.5 dB |
+| low-pass gm2, y to x | 32.5 mV | -54.9 dB | -71.9 dB |
+| high-pass gm1 (output to x) | 28.0 mV | -57.5 dB | -83.6 dB |
+| high-pass gm2 (y to vcm) | 104.6 mV | -34.6 dB | -49.3 dB |
 
-The sum at vout is -47.0 dB at 200 mVpp and -40.5 dB at 290 mVpp. The high-pass's grounded transconductor dominates, and the network lowers its own HD3 by 14.4 dB. Its cell target is therefore an HD3 of -34.5 dB or lower at 104.6 mV peak.
+The sum at vout is -46.8 dB at 200 mVpp and -40.3 dB at 290 mVpp. The high-pass's grounded transconductor dominates, and the network lowers its own HD3 by 14.7 dB. Its cell target is therefore an HD3 of -34.6 dB or lower at 104.6 mV peak.
 
 ## Noise and dynamic range
 
-The resistor version of the cascade has 54.3 uV rms of output noise from 100 Hz to 2000 Hz with C2 = 4 pF, and 38.3 uV with the chosen capacitors. In the gm-C version each transconductor has a current noise of 4 kT gm times an excess of 2 n L = 8.51, and each follower 4 kT gm times 2 n = 2.42. Flicker noise is not counted here. The transconductor's .noise bench measures it.
+The resistor version of the cascade has 50.1 uV rms of output noise from 100 Hz to 2000 Hz with C2 = 4 pF, and 39.0 uV with the chosen capacitors. In the gm-C version each transconductor has a current noise of 4 kT gm times the excess that its sign-off row allows, 8.51, and each follower 4 kT gm times 2 n = 2.43. Flicker noise is not counted here. The transconductor's .noise bench measures it.
 
 | Source | Share of output noise power |
 |---|---|
 | low-pass gm2, x to y | 43.6% |
-| high-pass gm2 (y to vcm) | 26.6% |
-| high-pass gm1 (output to x) | 10.0% |
-| low-pass gm1 (vin to x) | 8.0% |
-| low-pass gm2, y to x | 8.0% |
+| high-pass gm2 (y to vcm) | 27.3% |
+| high-pass gm1 (output to x) | 10.2% |
+| low-pass gm1 (vin to x) | 7.6% |
+| low-pass gm2, y to x | 7.6% |
 | high-pass follower | 3.5% |
 | low-pass follower | 0.2% |
 | output buffer | 0.1% |
 
-The total is 128.9 uV rms. The dynamic range at 1 % THD and 290 mVpp is 58.0 dB, and 50 dB would need 115 mVpp at 1 % THD.
+The total is 124.9 uV rms. The dynamic range at 1 % THD and 290 mVpp is 58.3 dB, and 50 dB would need 112 mVpp at 1 % THD.
 
-## vcm from the headroom
+## vcm from the cells' own windows
 
-vcm comes from an ideal source in the testbench, so one value must serve every corner. Every device that must stay saturated keeps 100 mV across it with the inputs at vcm +- 145 mV, the peak of the 1 % THD swing. In each split-tail cell the tails bound vcm from below (source at vcm - peak less a gate voltage, at the larger side current) and the diode-side input bounds it from above (drain one pfet gate voltage below vdd). The followers' tails and inputs are counted the same way. The gate voltages come from an ngspice probe of the kit's devices at each corner with their PTAT currents and the body effect of the raised sources: inputs W/L 10/2, loads 20/2, follower inputs 20/1 and follower loads 20/1.
+vcm comes from an ideal source in the testbench, so one value must serve every corner. Every device that must stay saturated keeps 100 mV across it with the inputs at vcm +- 170 mV, the largest node swing of the band-pass at 290 mVpp out. Each cell's window is probed on its own schematic with the kit's models at the 15 corners of the transconductor's configuration (renlet/sizing/window.py): gm_triplet with both inputs at vcm +- the peak in all four combinations and its output held at vcm, at each of its three bias currents, and each follower in unity gain with its input at vcm - the peak and vcm + the peak. The table gives the range over which each cell holds at every corner.
 
-| Corner | Lowest vcm | Highest vcm | Window |
+| Cell | Bias pin | Lowest vcm | Highest vcm |
 |---|---|---|---|
-| tt_27 | 0.715 V | 1.297 V | 0.582 V |
-| tt_0 | 0.740 V | 1.259 V | 0.519 V |
-| tt_70 | 0.676 V | 1.352 V | 0.676 V |
-| ss_0 | 0.756 V | 1.261 V | 0.505 V |
-| ss_70 | 0.692 V | 1.353 V | 0.661 V |
-| ff_0 | 0.724 V | 1.258 V | 0.534 V |
-| ff_70 | 0.660 V | 1.351 V | 0.690 V |
-| sf_0 | 0.712 V | 1.182 V | 0.470 V |
-| sf_70 | 0.648 V | 1.274 V | 0.626 V |
-| fs_0 | 0.768 V | 1.337 V | 0.569 V |
-| fs_70 | 0.704 V | 1.429 V | 0.725 V |
-| ss_0_1v62 | 0.756 V | 1.048 V | 0.293 V |
-| sf_0_1v62 | 0.712 V | 0.969 V | 0.257 V |
-| fs_0_1v62 | 0.768 V | 1.125 V | 0.358 V |
-| ff_70_1v62 | 0.660 V | 1.139 V | 0.479 V |
+| low-pass gm1 (vin to x) | 4.991 nA | 0.718 V (fs_0_1v62, tail_a at inp-170/inn-170) | 0.849 V (sf_0_1v62, b1 at inp+170/inn-170) |
+| high-pass gm1 (output to x) | 1.640 nA | 0.679 V (fs_0_1v62, tail_a at inp-170/inn-170) | 0.883 V (sf_0_1v62, b1 at inp+170/inn-170) |
+| high-pass gm2 (y to vcm) | 0.807 nA | 0.655 V (fs_0_1v62, tail_a at inp-170/inn-170) | 0.902 V (sf_0_1v62, b1 at inp+170/inn-170) |
+| low-pass follower | 136.383 nA | 0.791 V (fs_0_1v62, tail at inp-170) | 1.009 V (sf_0_1v62, in1 at inp+170) |
+| high-pass follower | 3.852 nA | 0.708 V (fs_0_1v62, tail at inp-170) | 0.965 V (sf_0_1v62, in1 at inp+170) |
+| output buffer | 80.883 nA | 0.773 V (fs_0_1v62, tail at inp-170) | 1.021 V (sf_0_1v62, in1 at inp+170) |
 
-The window runs from 0.768 V, set by the F1 tail at fs_0_1v62, to 0.969 V, set by the F1 input at sf_0_1v62. vcm is placed at 0.87 V, near its centre.
+The common window runs from 0.791 V (F1 at fs_0_1v62, tail at inp-170) to 0.849 V (gm1L at sf_0_1v62, b1 at inp+170/inn-170). vcm is placed at 0.82 V, near its centre, which leaves 28.5 mV to the nearer edge. A follower's offset moves the DC level of the cells behind it by the same amount, so that room is each follower's offset allowance at 3 sigma.
 
-Under PTAT bias the input's gm goes as 1/n, and the probe's n moves it by at most -0.40% (fs_70) from tt_27. That is the plain device, without degeneration.
+Under PTAT bias the gm of gm_triplet's input unit goes as 1/n, and the probe's n moves it by at most +0.33% (sf_0) from tt_27.
 
 ## Tests
 
@@ -222,11 +270,16 @@ These tests hold the figures above against a hand calculation or a second simula
 | output conductance and gain | tests/test_sizing.py::test_output_conductance_lowers_gain |
 | vout load cases | tests/test_sizing.py::test_output_buffer_outside_loops |
 | bias currents | tests/test_sizing.py::test_bias_current_by_hand |
-| mirror branches | tests/test_sizing.py::test_mirror_branch_error |
+| mirror branches | tests/test_sizing.py::test_mirror_branch_error, tests/test_sizing_mismatch.py |
+| input capacitance and Q of the low-pass | tests/test_sizing.py::test_low_pass_units_restore_q |
+| gm pole in the network | tests/test_sizing.py::test_gm_pole_in_the_network |
+| corner sensitivities | tests/test_sizing.py::test_sensitivity_against_a_perturbed_solve |
+| cell table | tests/test_sizing.py::test_cell_table_by_hand |
+| area forecast | tests/test_sizing.py::test_area_forecast_against_generated_array, test_cell_area_by_hand |
 | HD3 of the network | tests/test_sizing.py::test_third_harmonic_by_hand, tests/test_sizing_spice.py::test_hd3_against_transient |
 | noise of the resistor cascade | tests/test_sizing_spice.py::test_resistor_cascade_noise_against_ngspice |
 | noise excess and dynamic range | tests/test_sizing.py::test_noise_budget |
-| vcm window | tests/test_sizing.py::test_vcm_window |
+| vcm window | tests/test_sizing.py::test_vcm_at_the_centre_of_the_common_window, tests/test_sizing_window.py |
 | this page | tests/test_sizing.py::test_report_is_current |
 
 ## Changing a target and rerunning
