@@ -166,7 +166,7 @@ Each finding of the design review of the architecture has one row here, from the
      - Each top plate drops through a met3 pad that keeps 1.34 um from every plate (capm.11), and no via2 may come within 0.1 um of a plate, so a site takes at least 151.3 um2 and the arrays about 58,000 um2 rather than the 52,000 um2 of Q1.
      - medium
      - The area budget gives the MIM arrays 58,000 um2 and the block 108,000 um2.
-     - At step 7a the sizing study's MIM forecast uses the pitch of the generator (11.48 um by 13.18 um, 151.3 um2 a site), held against a generated array by the test of Q1. With the low-pass drawn as 89 and 32 units the two arrays forecast 59,302 um2 against 58,000 um2, and the whole block 150,037 um2 against the 120,000 um2 limit, mostly from the bias branches and the transconductors (doc/sizing.md, section Area forecast). Open. The band-pass area row (step 10) is open.
+     - At step 7a the sizing study's MIM forecast uses the pitch of the generator (11.48 um by 13.18 um, 151.3 um2 a site), held against a generated array by the test of Q1. With the low-pass drawn as 89 and 32 units the two arrays forecast 59,302 um2 against 58,000 um2, and the whole block 140,854 um2 against the 120,000 um2 limit, mostly from the bias branches and the transconductors (doc/sizing.md, section Area forecast). Open. The band-pass area row (step 10) is open.
    * - G6, narrow devices match worse than their area says
      - The kit multiplies the threshold shift of nfet_01v8 by 0.035 x 7 / W + 0.965, which is 1.55 at 0.42 um. A 0.42/20 device gave sigma(Vgs) 1.84 mV against 1.16 mV from area alone, so a strong-inversion branch needs about 150 um2 a device and the 0.8 nA branch about 615 um2.
      - medium

@@ -8,7 +8,7 @@ import pytest
 from ngspice_run import kit_library, run_deck
 from renlet.blocks import gallery
 from renlet.blocks.bias import OUTPUTS, REFERENCE, BiasBranches, Ladder, ratio
-from renlet.blocks.transconductor import nfet, pfet
+from renlet.blocks.transconductor import Netlist, nfet, pfet
 from renlet.emit import spice
 from renlet.units import GridError, UnitError
 
@@ -50,11 +50,12 @@ def test_netlist():
 
 def test_ladders_stack_from_the_rail():
     lines = {line.split()[0]: line.split() for line in BiasBranches().spice_lines()}
-    first, last = lines["XMgm2h0"], lines["XMgm2h100"]
-    assert first[1:5] == ["gm2h_1", "pgate", "vdd", "vdd"] and first[-1] == "m=4"
-    assert last[1:5] == ["gm2h", "pgate", "gm2h_100", "vdd"] and last[-1] == "m=1"
+    first, last = lines["XMgm2h0"], lines["XMgm2h207"]
+    assert first[1:5] == ["gm2h_1", "pgate", "vdd", "vdd"] and first[-1] == "m=2"
+    assert last[1:5] == ["gm2h", "pgate", "gm2h_207", "vdd"] and last[-1] == "m=1"
+    assert lines["XMflp0"][-1] == "m=5" and lines["XMflp6"][1:5] == ["flp", "pgate", "flp_6", "vdd"]
     assert lines["XMref0"][1:5] == ["ref_1", "ibias", "vss", "vss"]
-    assert lines["XMbr23"][1:5] == ["pgate", "ibias", "br_23", "vss"]
+    assert lines["XMbr21"][1:5] == ["pgate", "ibias", "br_21", "vss"]
     assert lines["XMpm31"][1:5] == ["pgate", "pgate", "pm_31", "vdd"]
 
 
@@ -63,9 +64,12 @@ def test_units_give_each_ratio():
     for output in OUTPUTS:
         error = desc.designed(output) / ratio(output) - 1
         print(f"{output}: {desc.designed(output):.5f} from the unit counts against {ratio(output):.5f} ({error:+.3%})")
-        assert abs(error) < 0.025
-    assert desc.designed("gm1l") == pytest.approx((24 / 24) * (8 / 17))
-    assert ratio("flp") == pytest.approx(97.80e-9 / REFERENCE)
+
+        # The kit's models conduct more than the series rule in long ladders, 4.7 % more at 208 levels
+        assert -0.05 < error < 0.01
+    assert desc.designed("gm1l") == pytest.approx((22 / 22) * (16 / 32))
+    assert desc.designed("flp") == pytest.approx(16 / (3 / 5 + 4 / 7))
+    assert ratio("flp") == pytest.approx(136.383e-9 / REFERENCE)
     with pytest.raises(KeyError):
         ratio("nokit")
 
@@ -179,20 +183,51 @@ def test_bench_fails_without_its_cell(tmp_path):
         run_deck(tmp_path, "ratio.sp", deck)
 
 
+# Copy the master in the cell's own unit and in a wider one
+def width_deck(library: Path, corner: str, temp: int, desc: BiasBranches) -> str:
+    copies = Netlist()
+    desc.master.draw(copies, "same", desc.pfet_unit, "same", "pgate", "vdd")
+
+    # Draw the master's W/L again in 1/20 units
+    Ladder.of((1, 19)).draw(copies, "wide", pfet("1", "20"), "wide", "pgate", "vdd")
+    return "\n".join([
+        "* the master's copies in two unit widths", f".lib {library} {corner}", f".temp {temp}",
+        "Vdd vdd 0 1.8", "Vss vss 0 0", "Iref vdd ibias 10n", "Vpin pin 0 0.55", "Vsame same pin 0", "Vwide wide pin 0",
+        *desc.spice_lines(), *copies.lines,
+        ".control", "op",
+        "let value = i(vsame) / 10n", 'echo "same = $&value"',
+        "let value = i(vwide) / 10n", 'echo "wide = $&value"',
+        ".endc", ".end", ""])
+
+
+def test_one_pfet_width_on_the_gate_line(tmp_path):
+    desc = BiasBranches()
+    found = {}
+    for corner, temp in (("tt", 27), ("ss", 70)):
+        output = run_deck(tmp_path / f"{corner}_{temp}", "width.sp", width_deck(kit_library(), corner, temp, desc))
+        found[corner] = {name: float(value) for name, value in re.findall(r"^(same|wide) = (\S+)$", output, re.M)}
+        print(f"{corner}_{temp}: copy in the cell's unit {found[corner]['same']:.4f}, in 1/20 units {found[corner]['wide']:.4f}")
+    drift = {name: found["ss"][name] / found["tt"][name] - 1 for name in ("same", "wide")}
+    print(f"from tt_27 to ss_70: {drift['same']:+.3%} in the cell's unit, {drift['wide']:+.3%} in 1/20 units")
+    assert abs(drift["same"]) < 0.002
+    assert abs(drift["wide"]) > 0.05
+
+
 # Predict each output's mismatch from the cell's own gm/I
-def probe_deck(library: Path, cell: Path) -> str:
+def probe_deck(library: Path, cell: Path, desc: BiasBranches) -> str:
+    low_pass = OUTPUTS["gm1l"][1]
     return "\n".join([
         "* gm/I of the bias ladders and slope factors of their units", f".lib {library} tt", f".include {cell}",
         ".temp 27", "Vdd vdd 0 1.8", "Vgm gm 0 0.325", "Vf f 0 0.55",
         "I1 vdd ib1 10n", "I2 vdd ib2 10.1n",
         "X1 ib1 gm gm gm gm gm f f f vdd 0 bias_branches", "X2 ib2 gm gm gm gm gm f f f vdd 0 bias_branches",
-        "In1 vdd n1 0.1n", "Xn1 n1 n1 0 0 sky130_fd_pr__nfet_01v8 W=1 L=20 mult=1 m=1",
-        "In2 vdd n2 0.101n", "Xn2 n2 n2 0 0 sky130_fd_pr__nfet_01v8 W=1 L=20 mult=1 m=1",
-        "Ip1 p1 0 0.1n", "Xp1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=10 mult=1 m=1",
-        "Ip2 p2 0 0.101n", "Xp2 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=10 mult=1 m=1",
-        "Ic1 vdd c1 4.717n", "Xc1u c1 c1 c1m 0 sky130_fd_pr__nfet_01v8 W=16 L=1 mult=3 m=3",
+        "In1 vdd n1 0.1n", desc.nfet_unit.line("Xn1", "n1", "n1", "0", "0"),
+        "In2 vdd n2 0.101n", desc.nfet_unit.line("Xn2", "n2", "n2", "0", "0"),
+        "Ip1 p1 0 0.1n", desc.pfet_unit.line("Xp1", "p1", "p1", "vdd", "vdd"),
+        "Ip2 p2 0 0.101n", desc.pfet_unit.line("Xp2", "p2", "p2", "vdd", "vdd"),
+        f"Ic1 vdd c1 {low_pass:.6g}", "Xc1u c1 c1 c1m 0 sky130_fd_pr__nfet_01v8 W=16 L=1 mult=3 m=3",
         "Xc1l c1m c1 0 0 sky130_fd_pr__nfet_01v8 W=8 L=20 mult=3 m=3",
-        "Ic2 vdd c2 4.764n", "Xc2u c2 c2 c2m 0 sky130_fd_pr__nfet_01v8 W=16 L=1 mult=3 m=3",
+        f"Ic2 vdd c2 {1.01 * low_pass:.6g}", "Xc2u c2 c2 c2m 0 sky130_fd_pr__nfet_01v8 W=16 L=1 mult=3 m=3",
         "Xc2l c2m c2 0 0 sky130_fd_pr__nfet_01v8 W=8 L=20 mult=3 m=3",
         ".control", "op",
         "let value = ln(1.01) / (v(ib2) - v(ib1))", 'echo "nfet_gm_over_i = $&value"',
@@ -209,7 +244,7 @@ def test_predicted_mismatch(tmp_path):
     ut = 0.025852
     cell = tmp_path / "bias_branches.spice"
     cell.write_text(spice(BiasBranches(), generator=gallery.GENERATOR))
-    output = run_deck(tmp_path, "probe.sp", probe_deck(kit_library(), cell))
+    output = run_deck(tmp_path, "probe.sp", probe_deck(kit_library(), cell, BiasBranches()))
     found = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.M)}
     assert len(found) == 5 and all(value > 0 for value in found.values()), found
     n_slope, p_slope = 1 / (found["nfet_weak"] * ut), 1 / (found["pfet_weak"] * ut)

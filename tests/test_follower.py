@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from netlist_checks import check_netlist
 from ngspice_run import kit_library, read_values, run_deck
 from renlet.blocks import gallery
 from renlet.blocks.follower import FOLLOWERS, TAIL_RATIO, Follower
@@ -27,16 +28,7 @@ LOAD_OHM = {"buffer_out": 10e6}
 # Describe the cells
 @pytest.mark.parametrize("desc", FOLLOWERS, ids=lambda desc: desc.name)
 def test_netlist(desc):
-    lines = desc.spice_lines()
-    print("\n".join(lines))
-    names = [line.split()[0] for line in lines]
-    assert len(names) == len(set(names))
-    nets = {net for line in lines for net in line.split()[1:5]}
-    assert set(PORTS) <= nets
-    for line in lines:
-        params = dict(token.split("=") for token in line.split()[6:])
-        assert params["mult"] == params["m"]
-    assert desc.ports == PORTS
+    check_netlist(desc, PORTS)
 
 
 def test_gallery_holds_the_three_sizes():

@@ -285,19 +285,12 @@ def test_cell_table_by_hand():
         Targets().changed(cell_gm=(29.1e-9, 14.8e-9, 82.2e-9))
 
 
-def test_mirror_branch_error():
-    # sqrt 2 x 3.356 mV / 4 um / (1.53 x 25.852 mV) = 3.0 % for a 4/4 pair
-    error = analysis.branch_error(16.0, 3.356e-3, 1.53, UT27)
-    print(f"4/4 branch error {error:.4%}")
-    assert error == pytest.approx(0.0300, abs=2e-4)
-
-    # 2 (3.356 mV / (0.6 % x 1.486 x 25.852 mV))^2 = 424 um2
-    area = analysis.branch_area(0.006, 3.356e-3, 1.486, UT27)
-    assert area == pytest.approx(424.0, rel=2e-3)
-    assert analysis.branch_error(area, 3.356e-3, 1.486, UT27) == pytest.approx(0.006, rel=1e-9)
-    assert analysis.branch_error(area * 0.99, 3.356e-3, 1.486, UT27) > 0.006
-    assert analysis.branch_correlation(area, area) == pytest.approx(0.5)
-    assert analysis.branch_correlation(area, 4 * area) == pytest.approx(0.2)
+def test_branch_correlation():
+    # Two branches of equal area on one reference share half their variance, and a branch four times larger a fifth
+    assert analysis.branch_correlation(400.0, 400.0) == pytest.approx(0.5)
+    assert analysis.branch_correlation(400.0, 1600.0) == pytest.approx(0.2)
+    with pytest.raises(SizingError):
+        analysis.branch_correlation(0.0, 400.0)
 
 
 @pytest.mark.parametrize("weights", [(0.5, 0.25, 0.25), (0.25, 0.5, 0.25), (0.25, 0.25, 0.5)], ids=["first", "middle", "last"])

@@ -11,7 +11,7 @@ from ngspice_run import kit_library, read_values, run_deck
 from renlet.blocks import gallery
 from renlet.blocks.transconductor import OffsetTriplet, nfet, pfet
 from renlet.emit import spice
-from renlet.sizing import window
+from renlet.sizing import probe, window
 from renlet.sizing.probe import CORNERS
 from renlet.sizing.targets import SizingError
 
@@ -191,9 +191,9 @@ def test_run_corner_refuses_a_failed_run(tmp_path, monkeypatch, code, writes, me
     def fake_run(command, cwd, **options):
         if writes is not None:
             (Path(cwd) / window.TABLE).write_text(writes)
-        return window.subprocess.CompletedProcess(command, code, stdout="", stderr="")
+        return probe.subprocess.CompletedProcess(command, code, stdout="", stderr="")
 
-    monkeypatch.setattr(window.subprocess, "run", fake_run)
+    monkeypatch.setattr(probe.subprocess, "run", fake_run)
     with pytest.raises(SizingError, match=message):
         window.run_corner(OffsetTriplet(), "transconductor", 4.717e-9, CORNERS[0], tmp_path / "tt_27")
 

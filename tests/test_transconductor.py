@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from netlist_checks import check_netlist
 from ngspice_run import kit_library, run_deck
 from renlet.blocks import gallery
 from renlet.blocks.transconductor import PORTS, Bias, Composite, Netlist, OffsetTriplet, SplitTail, Stacked, nfet, pfet
@@ -21,16 +22,7 @@ BOLTZMANN = 1.380649e-23
 # Describe the cells
 @pytest.mark.parametrize("desc", gallery.TRANSCONDUCTORS, ids=lambda desc: desc.name)
 def test_netlist(desc):
-    lines = desc.spice_lines()
-    print("\n".join(lines))
-    names = [line.split()[0] for line in lines]
-    assert len(names) == len(set(names))
-    nets = {net for line in lines for net in line.split()[1:5]}
-    assert {"inp", "inn", "out", "bias", "vdd", "vss"} <= nets
-    for line in lines:
-        params = dict(token.split("=") for token in line.split()[6:])
-        assert params["mult"] == params["m"]
-    assert desc.ports == PORTS
+    check_netlist(desc, PORTS)
 
 
 def test_triplet_units():

@@ -24,14 +24,14 @@ Vfout fout f 0
 op
 
 * Design ratios of the outputs to ibias
-let r_gm1l = 0.4717
-let r_gm2la = 0.4717
-let r_gm2lb = 0.4717
-let r_gm1h = 0.1630
-let r_gm2h = 0.08152
-let r_flp = 9.780
-let r_fhp = 0.2950
-let r_fout = 6.197
+let r_gm1l = 0.4991
+let r_gm2la = 0.4991
+let r_gm2lb = 0.4991
+let r_gm1h = 0.1640
+let r_gm2h = 0.0807
+let r_flp = 13.6383
+let r_fhp = 0.3852
+let r_fout = 8.0883
 
 let reference = i(vref)
 let err_gm1l_pct = 100 * (i(vgm1l) / (r_gm1l * reference) - 1)

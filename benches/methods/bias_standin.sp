@@ -5,7 +5,7 @@
 * with a resistor from vdd beside it, so its current rises as its pin falls.
 * tests/test_bias.py gives it the cell's name and the values of every case.
 .subckt standin ibias gm1l gm2la gm2lb gm1h gm2h flp fhp fout vdd vss params: rref=50meg
-+ g_gm1l=0.4717 g_gm2la=0.4717 g_gm2lb=0.4717 g_gm1h=0.1630 g_gm2h=0.08152 g_flp=9.780 g_fhp=0.2950 g_fout=6.197
++ g_gm1l=0.4991 g_gm2la=0.4991 g_gm2lb=0.4991 g_gm1h=0.1640 g_gm2h=0.0807 g_flp=13.6383 g_fhp=0.3852 g_fout=8.0883
 + r_gm1l=1e18 r_gm2la=1e18 r_gm2lb=1e18 r_gm1h=1e18 r_gm2h=1e18 r_flp=1e18 r_fhp=1e18 r_fout=1e18
 Vsense ibias pgate 0
 Rref pgate vss {rref}

@@ -13,14 +13,14 @@ REFERENCE = 10.0e-9
 
 # Each output, the cell that it feeds and its current at 27 C
 OUTPUTS = {
-    "gm1l": ("low-pass gm1", 4.717e-9),
-    "gm2la": ("low-pass gm2, first cell", 4.717e-9),
-    "gm2lb": ("low-pass gm2, second cell", 4.717e-9),
-    "gm1h": ("high-pass gm1", 1.630e-9),
-    "gm2h": ("high-pass gm2", 0.8152e-9),
-    "flp": ("low-pass follower", 97.80e-9),
-    "fhp": ("high-pass follower", 2.950e-9),
-    "fout": ("output buffer", 61.97e-9),
+    "gm1l": ("low-pass gm1", 4.991e-9),
+    "gm2la": ("low-pass gm2, first cell", 4.991e-9),
+    "gm2lb": ("low-pass gm2, second cell", 4.991e-9),
+    "gm1h": ("high-pass gm1", 1.640e-9),
+    "gm2h": ("high-pass gm2", 0.807e-9),
+    "flp": ("low-pass follower", 136.383e-9),
+    "fhp": ("high-pass follower", 3.852e-9),
+    "fout": ("output buffer", 80.883e-9),
 }
 
 
@@ -75,14 +75,14 @@ class Ladder:
 
 def _default_outputs() -> dict[str, Ladder]:
     return {
-        "gm1l": Ladder.of((2, 34)),
-        "gm2la": Ladder.of((2, 34)),
-        "gm2lb": Ladder.of((2, 34)),
-        "gm1h": Ladder.of((3, 1), (1, 49)),
-        "gm2h": Ladder.of((4, 1), (1, 100)),
-        "flp": Ladder.of((7, 5), (10, 1)),
-        "fhp": Ladder.of((4, 1), (2, 54)),
-        "fout": Ladder.of((7, 9)),
+        "gm1l": Ladder.of((1, 32)),
+        "gm2la": Ladder.of((1, 32)),
+        "gm2lb": Ladder.of((1, 32)),
+        "gm1h": Ladder.of((3, 2), (1, 98)),
+        "gm2h": Ladder.of((2, 1), (1, 207)),
+        "flp": Ladder.of((5, 3), (7, 4)),
+        "fhp": Ladder.of((2, 1), (1, 41)),
+        "fout": Ladder.of((7, 1), (3, 1), (4, 6)),
     }
 
 
@@ -90,11 +90,11 @@ def _default_outputs() -> dict[str, Ladder]:
 class BiasBranches:
     """An nfet reference on ibias, one nfet branch into a pfet master diode, and pfet outputs on its gate line."""
 
-    nfet_unit: FingeredMos = nfet("1", "20")
+    nfet_unit: FingeredMos = nfet("1.5", "20")
     pfet_unit: FingeredMos = pfet("0.42", "10")
-    reference: Ladder = Ladder.of((1, 24))
-    branch: Ladder = Ladder.of((1, 24))
-    master: Ladder = Ladder.of((4, 32))
+    reference: Ladder = Ladder.of((1, 22))
+    branch: Ladder = Ladder.of((1, 22))
+    master: Ladder = Ladder.of((2, 32))
     outputs: dict = field(default_factory=_default_outputs)
     name: str = "bias_branches"
 

@@ -31,21 +31,6 @@ def linear_range(slope: float, thermal: float, linearisation: float) -> float:
 COMPRESSION_10 = math.acosh(1 / math.sqrt(0.9))
 
 
-def branch_error(area_um2: float, a_vt: float, slope: float, thermal: float, reference_area_um2: float | None = None) -> float:
-    """1 sigma current error of a weak-inversion mirror branch, its reference device counted."""
-    _positive(area_um2=area_um2, a_vt=a_vt, slope=slope, thermal=thermal)
-    reference_area_um2 = area_um2 if reference_area_um2 is None else reference_area_um2
-    _positive(reference_area_um2=reference_area_um2)
-    sigma = math.sqrt(a_vt**2 / area_um2 + a_vt**2 / reference_area_um2)
-    return sigma / (slope * thermal)
-
-
-def branch_area(error: float, a_vt: float, slope: float, thermal: float) -> float:
-    """Device area W L in um2 of a branch and its equal reference for a 1 sigma error."""
-    _positive(error=error, a_vt=a_vt, slope=slope, thermal=thermal)
-    return 2 * (a_vt / (error * slope * thermal)) ** 2
-
-
 def branch_correlation(area_um2: float, reference_area_um2: float) -> float:
     """Correlation of two branches that share one reference device."""
     _positive(area_um2=area_um2, reference_area_um2=reference_area_um2)

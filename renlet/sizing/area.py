@@ -14,6 +14,9 @@ from .targets import SizingError
 # Wiring between the devices of one cell, as a share of their drawn area
 ROUTING = 1.4
 
+# Fingers drawn in one row of one size
+MOST_FINGERS = 50
+
 # The plan's area budget, um2
 BUDGET = {"MIM arrays": 58_000.0, "transconductors": 35_000.0, "bias branches": 5_000.0,
           "followers and buffer": 5_000.0, "rails, ports and wiring": 5_000.0}
@@ -42,8 +45,12 @@ def _ring(side_um: float) -> float:
 
 
 def cell_area(desc) -> CellArea:
-    """Every kit device of a cell drawn as a fingered transistor, wired at ROUTING, with one ring for each polarity."""
-    by_kind = {}
+    """Every size of kit device in a cell drawn as fingered transistors, wired at ROUTING, with one ring for each polarity.
+
+    Fingers of one kind and size share one diffusion strip whether they sit in parallel or in a series
+    ladder, so each size is drawn as rows of up to MOST_FINGERS fingers.
+    """
+    fingers = {}
     for line in desc.spice_lines():
         found = DEVICE_LINE.match(line)
         if not found:
@@ -51,8 +58,14 @@ def cell_area(desc) -> CellArea:
         kind, w, l, mult, m = found.groups()
         if mult != m:
             raise SizingError(f"{desc.name}: mult {mult} and m {m} differ in {line!r}")
-        x0, y0, x1, y1 = FingeredMos(kind, w, l, int(m)).layout().bbox()
-        by_kind[kind] = by_kind.get(kind, 0.0) + (x1 - x0) * (y1 - y0) / 1e6
+        fingers[(kind, w, l)] = fingers.get((kind, w, l), 0) + int(m)
+    by_kind = {}
+    for (kind, w, l), count in fingers.items():
+        while count > 0:
+            row = min(count, MOST_FINGERS)
+            x0, y0, x1, y1 = FingeredMos(kind, w, l, row).layout().bbox()
+            by_kind[kind] = by_kind.get(kind, 0.0) + (x1 - x0) * (y1 - y0) / 1e6
+            count -= row
     if not by_kind:
         raise SizingError(f"{desc.name}: no kit device to forecast")
     devices = sum(by_kind.values())

@@ -195,27 +195,34 @@ def parse(output: str, sweep_text: str, devices: list[Device], corner, vdd: floa
     return CornerProbe(name, process, celsius, vdd, gate, sources, diodes, currents)
 
 
-def run_corner(devices: list[Device], corner, folder: Path) -> CornerProbe:
-    name, process, celsius, vdd = corner
+def run_deck(folder: Path, stem: str, text: str, table: str, name: str) -> str:
+    """Run one deck on one ngspice thread in its own folder, and return its output once it has written its table."""
     if shutil.which("ngspice") is None:
         raise SizingError("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "sweep.txt").unlink(missing_ok=True)
-    (folder / "probe.sp").write_text(deck(devices, process, celsius, vdd, kitdata.kit_path(LIBRARY)))
+    (folder / table).unlink(missing_ok=True)
+    (folder / f"{stem}.sp").write_text(text)
     env = {**os.environ, "OMP_NUM_THREADS": "1"}
     try:
-        result = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=folder, env=env, capture_output=True,
+        result = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, env=env, capture_output=True,
                                 text=True, timeout=RUN_LIMIT_S)
     except subprocess.TimeoutExpired:
-        raise SizingError(f"{name}: ngspice did not finish the probe") from None
+        raise SizingError(f"{name}: ngspice did not finish {stem}.sp") from None
     output = result.stdout + result.stderr
-    (folder / "probe.log").write_text(output)
+    log = folder / f"{stem}.log"
+    log.write_text(output)
     if result.returncode != 0:
-        raise SizingError(f"{name}: ngspice exited with {result.returncode}, see {folder / 'probe.log'}")
-    sweep = folder / "sweep.txt"
-    if not sweep.is_file():
-        raise SizingError(f"{name}: ngspice wrote no sweep, see {folder / 'probe.log'}")
-    return parse(output, sweep.read_text(), devices, corner, vdd)
+        raise SizingError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    if not (folder / table).is_file():
+        raise SizingError(f"{name}: ngspice wrote no sweep, see {log}")
+    return output
+
+
+def run_corner(devices: list[Device], corner, folder: Path) -> CornerProbe:
+    name, process, celsius, vdd = corner
+    text = deck(devices, process, celsius, vdd, kitdata.kit_path(LIBRARY))
+    output = run_deck(folder, "probe", text, "sweep.txt", name)
+    return parse(output, (folder / "sweep.txt").read_text(), devices, corner, vdd)
 
 
 def run(devices: list[Device], folder: Path, corners=CORNERS, workers: int | None = None, report=print) -> dict[str, CornerProbe]:

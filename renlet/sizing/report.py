@@ -175,7 +175,12 @@ def markdown(study: Study, settings: list[str]) -> str:
             f"then the gm that recentres them (with the low-pass units above wherever the input capacitance is counted) "
             f"and the midband gain that remains. The input capacitance lowers the midband gain, because each high-pass "
             f"cell input forms a divider with the floating capacitor that feeds it, and the bandwidth raises it, because "
-            f"the lagging cells peak the response.", ""]
+            f"the lagging cells peak the response.", "",
+            "Every cell keeps the low-pass cell's devices at its own current. Scaling a high-pass cell's load mirror "
+            "down with its current would raise its pole toward the low-pass cell's but would enlarge the mirror's "
+            "mismatch, which already sets most of gm_triplet's gm_mc miss, so the network carries the slower cells and "
+            "the recentred gm absorbs them. What remains for the band-pass is the gain in the last column, which the "
+            "band-pass schematic must measure.", ""]
     rows = []
     for name, cost in cells["cases"].items():
         before = cost["before"]
@@ -229,8 +234,12 @@ def markdown(study: Study, settings: list[str]) -> str:
              f"{bias['tails'][name] * 1e9:.2f} nA", f"{bias['currents'][name] * 1e9:.2f} nA"]
             for name in TRANSCONDUCTORS + FOLLOWERS]
     rows.append(["reference", "", "", "", f"{t.reference_current * 1e9:.2f} nA"])
+    rows.append(["bias cell's master branch", "", "", "", f"{bias['master'] * 1e9:.2f} nA"])
     rows.append(["total from vdd", "", "", "", f"{bias['total'] * 1e9:.1f} nA"])
     out += _table(["Cell", "Bias pin at 27 C", "Ratio to I27", "Tail", "Supply"], rows)
+    out += [f"Each cell's supply row takes its current here at 70 C with {t.supply_allowance:.0%} of allowance. The bias "
+            f"cell draws the reference, its master branch and every bias pin, "
+            f"{bias['bias_share'] * 1e9:.1f} nA at 70 C with the same allowance.", ""]
 
     # Sensitivities
     out += ["## Corner sensitivities", "",
@@ -281,6 +290,13 @@ def markdown(study: Study, settings: list[str]) -> str:
     rows = [[part.name, f"{part.forecast:,.0f} um2", f"{part.budget:,.0f} um2", part.detail] for part in parts]
     rows.append(["whole block", f"{s['area']['total']:,.0f} um2", f"{area.PLAN_TOTAL:,.0f} um2 (limit {area.LIMIT:,.0f} um2)", ""])
     out += _table(["Part", "Forecast", "Budget", "Detail"], rows)
+    margin = area.LIMIT - s["area"]["total"]
+    out += [f"The forecast leaves {margin:,.0f} um2 of margin to the limit" if margin >= 0 else
+            f"The forecast is {-margin:,.0f} um2 over the limit", ""]
+    out[-2] += (f" and {area.PLAN_TOTAL - s['area']['total']:,.0f} um2 to the plan's total." if s["area"]["total"] <= area.PLAN_TOTAL
+                else f" and {s['area']['total'] - area.PLAN_TOTAL:,.0f} um2 over the plan's total. The plan's levers, in "
+                     f"order, are one ring a cell, bias devices in strong inversion or a shared gate line, and last the "
+                     f"capacitors scaled down with every gm.")
 
     # Linearity
     dist = lin["distortion"]
@@ -307,12 +323,14 @@ def markdown(study: Study, settings: list[str]) -> str:
             f"The resistor version of the cascade has {noise['first'] * 1e6:.1f} uV rms of output noise from {low:g} Hz to "
             f"{high:g} Hz with C2 = 4 pF, and {noise['resistor'] * 1e6:.1f} uV with the chosen capacitors. In the gm-C "
             f"version each transconductor has a current noise of 4 kT gm times the excess that its sign-off row allows, {noise['excess']:.2f}, "
-            f"and each follower 4 kT gm times 2 n = {noise['follower_excess']:.2f}. Flicker noise is not counted here. "
+            f"and each follower 4 kT gm times 2 n = {noise['follower_excess']:.2f} with the n of its tail current. Flicker noise is not counted here. "
             f"The transconductor's .noise bench measures it.", ""]
     rows = [[NAMES.get(name, name), f"{share:.1%}"] for name, share in sorted(noise["shares"].items(), key=lambda item: -item[1])]
     out += _table(["Source", "Share of output noise power"], rows)
     out += [f"The total is {noise['gm_c'] * 1e6:.1f} uV rms. The dynamic range at 1 % THD and {t.full_swing_vpp * 1e3:.0f} mVpp "
-            f"is {noise['dr']:.1f} dB, and {t.dr_min_db:g} dB would need {noise['needed_vpp'] * 1e3:.0f} mVpp at 1 % THD.", ""]
+            f"is {noise['dr']:.1f} dB, and {t.dr_min_db:g} dB would need {noise['needed_vpp'] * 1e3:.0f} mVpp at 1 % THD. With "
+            f"the excess that the transconductor's benches measured, {t.cell_noise_excess:.2f} at its worst, the noise is "
+            f"{noise['measured'] * 1e6:.1f} uV rms and the dynamic range {noise['measured_dr']:.1f} dB.", ""]
 
     # vcm
     every = room["common"]
@@ -363,7 +381,7 @@ def markdown(study: Study, settings: list[str]) -> str:
         ["output conductance and gain", "tests/test_sizing.py::test_output_conductance_lowers_gain"],
         ["vout load cases", "tests/test_sizing.py::test_output_buffer_outside_loops"],
         ["bias currents", "tests/test_sizing.py::test_bias_current_by_hand"],
-        ["mirror branches", "tests/test_sizing.py::test_mirror_branch_error, tests/test_sizing_mismatch.py"],
+        ["mirror branches", "tests/test_sizing.py::test_branch_correlation, tests/test_sizing_mismatch.py"],
         ["input capacitance and Q of the low-pass", "tests/test_sizing.py::test_low_pass_units_restore_q"],
         ["gm pole in the network", "tests/test_sizing.py::test_gm_pole_in_the_network"],
         ["corner sensitivities", "tests/test_sizing.py::test_sensitivity_against_a_perturbed_solve"],

@@ -46,9 +46,7 @@ def probe_devices(t: Targets, currents: dict[str, float]) -> list[probe.Device]:
     mirror = grid(t.reference_current, t.reference_current)
     return [
         probe.Device("input", "n", t.input_w, t.input_l, cells),
-        probe.Device("load", "p", t.load_w, t.load_l, cells),
         probe.Device("follower_input", "n", t.follower_input_w, t.follower_input_l, followers),
-        probe.Device("follower_load", "p", t.follower_load_w, t.follower_load_l, followers),
         probe.Device("mirror", "d", t.mirror_w, t.mirror_l, mirror),
     ]
 
@@ -240,8 +238,14 @@ def run(t: Targets, folder: Path, report=print) -> Study:
         tails[name] = analysis.follower_current(gm, t.follower_slope, ut)
         pins[name] = tails[name] / t.follower_tail_per_bias
     currents = {name: tails[name] + pins[name] for name in tails}
-    total = sum(currents.values()) + t.reference_current
+
+    # The bias cell's master branch carries the reference once more, and its outputs feed the pins
+    master = t.reference_current
+    total = sum(currents.values()) + t.reference_current + master
+    hot = probe.ptat(70.0)
+    bias_share = (2 * t.reference_current + sum(pins.values())) * hot * (1 + t.supply_allowance)
     steps["bias"] = {"currents": currents, "tails": tails, "pins": pins, "modelled": modelled, "total": total,
+                     "master": master, "bias_share": bias_share,
                      "n_cell": n_cell, "n_follower": n_follower, "n_mirror": n_mirror, "thermal": ut,
                      "tail_per_bias": tail_per_bias, "efficiency": efficiency}
     for name in currents:
@@ -249,7 +253,9 @@ def run(t: Targets, folder: Path, report=print) -> Study:
                f"tail {tails[name] * 1e9:.2f} nA, supply {currents[name] * 1e9:.2f} nA")
     report(f"  gm_triplet's tails from gm = {efficiency:.4f} I / (n UT) with n = {n_cell:.3f}: low-pass "
            f"{modelled['gm1L'] * 1e9:.2f} nA against {tails['gm1L'] * 1e9:.2f} nA from its bench")
-    report(f"  reference {t.reference_current * 1e9:.1f} nA, total {total * 1e6:.3f} uA at 27 C")
+    report(f"  reference {t.reference_current * 1e9:.1f} nA and the bias cell's master branch {master * 1e9:.1f} nA, "
+           f"total {total * 1e6:.3f} uA at 27 C")
+    report(f"  bias cell's share, reference, master and outputs at 70 C with {t.supply_allowance:.0%}: {bias_share * 1e9:.1f} nA")
 
     # Sensitivity of each corner to each cell's current
     report("== corner sensitivities")
@@ -318,16 +324,19 @@ def run(t: Targets, folder: Path, report=print) -> Study:
     first_noise, _ = first.integrated_noise(low, high)
     chosen_noise, _ = chosen.integrated_noise(low, high)
     excess = t.noise_excess
-    noisy = replace(calibrated, excess=excess, follower_excess=2 * n_follower)
+    noisy = replace(calibrated, excess=excess, follower_excess=2 * t.follower_slope)
     noise, shares = bandpass.gm_c_cascade(noisy).integrated_noise(low, high)
+    measured, _ = bandpass.gm_c_cascade(replace(noisy, excess=t.cell_noise_excess)).integrated_noise(low, high)
     swing_rms = t.full_swing_vpp / (2 * math.sqrt(2))
     dr = 20 * math.log10(swing_rms / noise)
     needed = 10 ** (t.dr_min_db / 20) * noise * 2 * math.sqrt(2)
     steps["noise"] = {"first": first_noise, "resistor": chosen_noise, "gm_c": noise, "shares": shares,
-                      "excess": excess, "follower_excess": 2 * n_follower, "dr": dr, "needed_vpp": needed}
+                      "excess": excess, "follower_excess": 2 * t.follower_slope, "dr": dr, "needed_vpp": needed,
+                      "measured": measured, "measured_dr": 20 * math.log10(swing_rms / measured)}
     report(f"  resistor cascade: {first_noise * 1e6:.1f} uV at the first estimate (C2 = 4 pF), "
            f"{chosen_noise * 1e6:.1f} uV at the chosen capacitors")
-    report(f"  gm-C cascade with excess 2 n L = {excess:.2f}: {noise * 1e6:.1f} uV rms from {low:g} Hz to {high:g} Hz")
+    report(f"  gm-C cascade with the cell's noise row of {excess:.2f}: {noise * 1e6:.1f} uV rms from {low:g} Hz to {high:g} Hz, "
+           f"{measured * 1e6:.1f} uV with its measured {t.cell_noise_excess:.2f}")
     report(f"  1 % THD at {t.full_swing_vpp * 1e3:.0f} mVpp gives {dr:.1f} dB; {t.dr_min_db:.0f} dB needs {needed * 1e3:.0f} mVpp")
 
     # Bound vcm by each cell's own headroom window at every corner

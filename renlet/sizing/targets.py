@@ -47,12 +47,14 @@ class Targets:
     gm_over_go: float = 100.0
 
     # gm_triplet in signoff/transconductor.toml on 2026-12-25 at its three bias currents (at 27 C): gm at
-    # tt_27, and the 3 dB bandwidth and input capacitance at their worst corners (sf_0 and fs_0 at 1.62 V)
+    # tt_27, and the 3 dB bandwidth and input capacitance at their worst corners (sf_0 and fs_0 at 1.62 V). Its
+    # noise row allows an excess of 8.51, and the worst that the same run measured at any current is 6.79
     cell_bias: tuple[float, ...] = (0.8152e-9, 1.630e-9, 4.717e-9)
     cell_gm: tuple[float, ...] = (14.802e-9, 29.124e-9, 82.177e-9)
     cell_bandwidth: tuple[float, ...] = (3.81e3, 6.57e3, 15.4e3)
     cell_input_c: tuple[float, ...] = (0.668e-12, 0.682e-12, 0.708e-12)
     noise_excess: float = 8.51
+    cell_noise_excess: float = 6.79
 
     # Followers, loads and wiring
     follower_gbw: float = 30e3
@@ -72,6 +74,7 @@ class Targets:
 
     # Bias
     reference_current: float = 10e-9
+    supply_allowance: float = 0.05
     mirror_error: float = 0.006
     mirror_w: float = 20.0
     mirror_l: float = 20.0
@@ -80,15 +83,11 @@ class Targets:
     # Devices of the headroom probe
     input_w: float = 2.0
     input_l: float = 8.0
-    load_w: float = 20.0
-    load_l: float = 2.0
     follower_input_w: float = 20.0
     follower_input_l: float = 1.0
-    follower_load_w: float = 20.0
-    follower_load_l: float = 1.0
     saturation_v: float = 0.1
     headroom_peak: float = 0.17
-    vcm_estimate: float = 0.81
+    vcm_estimate: float = 0.82
 
     def __post_init__(self):
         for item in fields(self):

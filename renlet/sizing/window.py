@@ -4,8 +4,6 @@ from __future__ import annotations
 
 import argparse
 import os
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -16,7 +14,7 @@ import numpy as np
 from ..blocks.transconductor import OffsetTriplet
 from ..emit import spice
 from . import kitdata
-from .probe import CORNERS, LIBRARY, RUN_LIMIT_S, ptat
+from .probe import CORNERS, LIBRARY, ptat, run_deck
 from .targets import SizingError
 
 PORTS = ("inp", "inn", "out", "bias", "vdd", "vss")
@@ -254,26 +252,10 @@ def common(windows: dict[str, Window]) -> Common:
 def run_corner(desc, connection: str, current: float, corner, folder: Path, limit: float = LIMIT,
                peak: float = PEAK, sweep=SWEEP) -> Window:
     name = corner[0]
-    if shutil.which("ngspice") is None:
-        raise SizingError("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / TABLE).unlink(missing_ok=True)
     netlist = spice(desc, generator="renlet.sizing.window")
     text = deck(desc, connection, current, corner, kitdata.kit_path(LIBRARY), netlist, peak, sweep)
-    (folder / "window.sp").write_text(text)
-    env = {**os.environ, "OMP_NUM_THREADS": "1"}
-    try:
-        result = subprocess.run(["ngspice", "-b", "window.sp"], cwd=folder, env=env, capture_output=True,
-                                text=True, timeout=RUN_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise SizingError(f"{name}: ngspice did not finish the window probe") from None
-    output = result.stdout + result.stderr
-    (folder / "window.log").write_text(output)
-    if result.returncode != 0:
-        raise SizingError(f"{name}: ngspice exited with {result.returncode}, see {folder / 'window.log'}")
+    run_deck(folder, "window", text, TABLE, name)
     table = folder / TABLE
-    if not table.is_file():
-        raise SizingError(f"{name}: ngspice wrote no sweep, see {folder / 'window.log'}")
     labels = columns(desc, connection, peak)
     vcm, margins = parse(table.read_text(), len(labels), sweep, name)
     return find(name, vcm, margins, labels, limit)

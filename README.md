@@ -176,7 +176,7 @@ The low-pass follower, the high-pass follower and the output buffer are five-tra
 
 ## The bias branches
 
-`bias_branches` in renlet/blocks/bias.py copies the PTAT reference on ibias into every cell's bias pin: an nfet reference, one nfet branch into a pfet master diode, and eight pfet outputs on its gate line, each a series ladder of identical units near strong inversion. Its page is [Bias branches](doc/bias.md). `make views` writes build/bias/bias_branches.spice, a `[[rebuilt]]` entry holds views/bias equal to it, and signoff/bias.toml runs benches/bias over 15 corners and 40 mismatch samples with the project's own limits in signoff/bias.limits.toml. The cell has no layout yet, so its rows are held on the schematic. Its outputs are still tuned to the sizing study's currents from before this step, which signoff/pending lists.
+`bias_branches` in renlet/blocks/bias.py copies the PTAT reference on ibias into every cell's bias pin: an nfet reference, one nfet branch into a pfet master diode, and eight pfet outputs on its gate line, each a series ladder of identical units near strong inversion. Its page is [Bias branches](doc/bias.md). `make views` writes build/bias/bias_branches.spice, a `[[rebuilt]]` entry holds views/bias equal to it, and signoff/bias.toml runs benches/bias over 15 corners and 40 mismatch samples with the project's own limits in signoff/bias.limits.toml. The cell has no layout yet, so its rows are held on the schematic.
 
 ## The sizing study
 

@@ -2,7 +2,7 @@
 
 emg_bandpass is a fourth-order band-pass from 200 Hz to 1200 Hz for surface EMG in a prosthesis. It is a unity-gain Sallen-Key low-pass followed by a unity-gain Sallen-Key high-pass, both second-order Butterworth, in the arrangement of Design of CMOS Active Filters for Low-Frequency Applications, Chapter 3.3, with a follower inside each section and an output buffer outside both loops. Every resistor of that design is replaced by a linearised transconductor built from weak-inversion nfet_01v8 devices, so the filter runs as gm-C. Each transconductor takes its bias from a MOS current branch mirrored from one PTAT reference current, which holds an nfet's gm nearly constant over process and temperature.
 
-The sizing study ([Band-pass sizing](sizing.md)) places the Butterworth sections at 1139 Hz and 201 Hz, so the cascade's corners sit at 195.3 Hz and 1171.8 Hz and stay in their windows at both MIM corners with every other share stacked. The capacitors are 273 MIM units, 56.3 pF in all, and the block's bias currents add up to 0.76 uA from 1.8 V at 27 C, the reference included. Those figures are the study's, from `python -m renlet.sizing`, and no circuit of the block is built yet.
+The sizing study ([Band-pass sizing](sizing.md)) places the Butterworth sections at 1139 Hz and 201 Hz, so the cascade's corners sit at 195.3 Hz and 1171.8 Hz and stay in their windows at both MIM corners with every other share stacked. The capacitors are 277 MIM units, 57.1 pF in all, with the low-pass drawn as 89 and 32 units so that the transconductors' own input capacitance keeps its Q at 0.7071, and the block's currents add up to 1.18 uA from 1.8 V at 27 C, the reference included. Those figures are the study's, from `python -m renlet.sizing`. The transconductor, the followers, the output buffer and the bias branches exist as schematics with their own sign-off configurations, and the block itself is not built yet.
 
 ## Ports
 
@@ -11,13 +11,13 @@ The sizing study ([Band-pass sizing](sizing.md)) places the Butterworth sections
 | vdd | supply | 1.8 V |
 | vss | ground | 0 V and substrate |
 | ibias | current input | PTAT reference current I = I27 (T + 273.15) / 300.15 K, fed from vdd and counted in the supply current, with a target accuracy of +-2 % untrimmed |
-| vcm | voltage input | signal reference at 0.87 V, on gates only |
+| vcm | voltage input | signal reference at 0.82 V, on gates only |
 | vin | input | signal, biased at vcm |
 | vout | output | output buffer biased at vcm, outside both filter loops, rated into at most 20 pF in parallel with at least 10 MOhm to vcm |
 
-Both corner frequencies scale with ibias. The sizing study reserves +-2 % of the corner spread for the reference, and the AC bench must run at both ends of that rating. I27 is 10 nA. vcm must lie between 0.768 V and 0.969 V, where every saturated device of the cells keeps 100 mV at every corner and at the 1.62 V crossings, and it is set at 0.87 V. The bias trim DAC must span the capacitor spread (cap_low -12.7 %, cap_high +13.6 %) plus the reference error of +-2 %, which is a current from -14.4 % to +15.9 % of nominal, with a step no coarser than 2 %.
+Both corner frequencies scale with ibias. The sizing study reserves +-2 % of the corner spread for the reference, and the AC bench must run at both ends of that rating. I27 is 10 nA. vcm must lie between 0.791 V and 0.849 V, where every device of the transconductors and followers that must stay saturated keeps 100 mV with its inputs at vcm +- 170 mV at every corner and at the 1.62 V crossings, and it is set at 0.82 V. The bias trim DAC must span the capacitor spread (cap_low -12.7 %, cap_high +13.6 %) plus the reference error of +-2 %, which is a current from -14.4 % to +15.9 % of nominal, with a step no coarser than 2 %.
 
-Every band-pass bench carries the rated load on vout. The output buffer sits outside both loops, so the load changes only the gain and never the corners. It needs 30 kHz of gain-bandwidth into 21 pF (the rated 20 pF and 1 pF of wiring), which takes gm = 2 pi x 30 kHz x 21 pF = 3.96 uS and about 0.25 uA of tail current. Into the rated 10 MOhm its output resistance of 1/gm costs 0.21 dB of gain. You must not load vout beyond its rating, and an ADC input or a pad that needs more must be buffered outside the block.
+Every band-pass bench carries the rated load on vout. The output buffer sits outside both loops, so the load changes only the gain and never the corners. It needs 30 kHz of gain-bandwidth into 21 pF (the rated 20 pF and 1 pF of wiring), which takes gm = 2 pi x 30 kHz x 21 pF = 3.96 uS and 0.32 uA of tail current. Into the rated 10 MOhm its output resistance of 1/gm costs 0.21 dB of gain. You must not load vout beyond its rating, and an ADC input or a pad that needs more must be buffered outside the block.
 
 ## Specification
 

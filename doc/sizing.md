@@ -12,10 +12,10 @@ emg_bandpass is a unity-gain Sallen-Key low-pass followed by a unity-gain Sallen
 | MIM units | 277 units of 10 um, 57.1 pF |
 | Transconductances | low-pass 86.83 nS (three cells), high-pass 29.31 nS and 14.65 nS |
 | PTAT reference I27 | 10.0 nA at 27 C |
-| Supply current | 1.179 uA at 27 C, reference included |
+| Supply current | 1.189 uA at 27 C, reference included |
 | vcm | 0.82 V, window 0.791 V to 0.849 V |
-| Output noise | 124.9 uV rms, 100 Hz to 2000 Hz |
-| Dynamic range | 58.3 dB at 1 % THD and 290 mVpp |
+| Output noise | 125.6 uV rms, 100 Hz to 2000 Hz |
+| Dynamic range | 58.2 dB at 1 % THD and 290 mVpp |
 | Filter HD3 | -46.8 dB at 200 mVpp (target -46.5 dB) |
 | Corner margin | 1.64% at every stacked edge |
 
@@ -111,6 +111,8 @@ gm_triplet's load mirror puts a pole in its gm, and the pole moves with the cell
 
 The next table starts from ideal cells at the plan's units (78 and 39 in the low-pass), whose corners are 195.30 Hz and 1171.81 Hz with -1.27 dB at midband. It gives the corners with the cells' figures added at the same gm, then the gm that recentres them (with the low-pass units above wherever the input capacitance is counted) and the midband gain that remains. The input capacitance lowers the midband gain, because each high-pass cell input forms a divider with the floating capacitor that feeds it, and the bandwidth raises it, because the lagging cells peak the response.
 
+Every cell keeps the low-pass cell's devices at its own current. Scaling a high-pass cell's load mirror down with its current would raise its pole toward the low-pass cell's but would enlarge the mirror's mismatch, which already sets most of gm_triplet's gm_mc miss, so the network carries the slower cells and the recentred gm absorbs them. What remains for the band-pass is the gain in the last column, which the band-pass schematic must measure.
+
 | Added to ideal cells | f_low before recentring | f_high before recentring | low-pass gm | high-pass gm | Midband gain after |
 |---|---|---|---|---|---|
 | input capacitance | 173.7 Hz (-11.08%) | 966.7 Hz (-17.50%) | +13.21% | +6.73% | -2.36 dB |
@@ -142,7 +144,7 @@ At 10 kHz the gain is 49.6 dB below midband, against the 30 dB of the stretch ro
 
 ## Bias currents
 
-gm_triplet's gm follows its bias current, and each cell's bias comes from the measured points in the table above. Its tails carry 2.667 times the bias (eight tail units against three reference units). In weak inversion a pair whose sides differ in size by r gives 2 r / (1 + r)^2 of its tail over n UT, so the triplet gives gm = 0.2396 I / (n UT) for its total tail I. With the probe's n of 1.222 for its input unit (W/L 2/8, gate at 0.81 V) that predicts 11.45 nA of tail for the low-pass cell against 13.31 nA from the measured points, which are the ones used. A follower's tail current is 2 n UT gm with n = 1.58 (UT is 25.86 mV at 27 C). The probe gives 1.216 for the follower input at tt_27, but at its operating point the input pair's Id / (gm UT) is 1.40 to 1.44, and the follower's sign-off run of 2026-12-25 needed its tails 25 % to 30 % above 2 x 1.210 UT gm to reach 30 kHz at fs_0 and 1.62 V, so the larger figure is used. Its bias pin takes 1/4 of it. Every current is PTAT, I = I27 (T + 273.15) / 300.15 K, mirrored from the one reference of 10.0 nA at 27 C.
+gm_triplet's gm follows its bias current, and each cell's bias comes from the measured points in the table above. Its tails carry 2.667 times the bias (eight tail units against three reference units). In weak inversion a pair whose sides differ in size by r gives 2 r / (1 + r)^2 of its tail over n UT, so the triplet gives gm = 0.2396 I / (n UT) for its total tail I. With the probe's n of 1.221 for its input unit (W/L 2/8, gate at 0.82 V) that predicts 11.44 nA of tail for the low-pass cell against 13.31 nA from the measured points, which are the ones used. A follower's tail current is 2 n UT gm with n = 1.58 (UT is 25.86 mV at 27 C). The probe gives 1.215 for the follower input at tt_27, but at its operating point the input pair's Id / (gm UT) is 1.40 to 1.44, and the follower's sign-off run of 2026-12-25 needed its tails 25 % to 30 % above 2 x 1.210 UT gm to reach 30 kHz at fs_0 and 1.62 V, so the larger figure is used. Its bias pin takes 1/4 of it. Every current is PTAT, I = I27 (T + 273.15) / 300.15 K, mirrored from the one reference of 10.0 nA at 27 C.
 
 | Cell | Bias pin at 27 C | Ratio to I27 | Tail | Supply |
 |---|---|---|---|---|
@@ -155,7 +157,10 @@ gm_triplet's gm follows its bias current, and each cell's bias comes from the me
 | high-pass follower | 3.852 nA | 0.3852 | 15.41 nA | 19.26 nA |
 | output buffer | 80.883 nA | 8.0883 | 323.53 nA | 404.42 nA |
 | reference |  |  |  | 10.00 nA |
-| total from vdd |  |  |  | 1179.5 nA |
+| bias cell's master branch |  |  |  | 10.00 nA |
+| total from vdd |  |  |  | 1189.5 nA |
+
+Each cell's supply row takes its current here at 70 C with 5% of allowance. The bias cell draws the reference, its master branch and every bias pin, 310.4 nA at 70 C with the same allowance.
 
 ## Corner sensitivities
 
@@ -199,42 +204,44 @@ The forecast draws every transistor of each cell as the project's own fingered d
 | Part | Forecast | Budget | Detail |
 |---|---|---|---|
 | MIM arrays | 59,302 um2 | 58,000 um2 | mim_89to32_w10_l10 26,513 um2, mim_78to78_w10_l10 32,789 um2 |
-| transconductors | 42,917 um2 | 35,000 um2 | 5 cells of 8,583 um2 (5,780 um2 of devices) |
-| bias branches | 38,787 um2 | 5,000 um2 | bias_branches 38,787 um2 |
-| followers and buffer | 4,029 um2 | 5,000 um2 | follower_lp 1,423 um2, follower_hp 1,183 um2, buffer_out 1,423 um2 |
+| transconductors | 41,199 um2 | 35,000 um2 | 5 cells of 8,240 um2 (5,544 um2 of devices) |
+| bias branches | 31,705 um2 | 5,000 um2 | bias_branches 31,705 um2 |
+| followers and buffer | 3,647 um2 | 5,000 um2 | follower_lp 1,263 um2, follower_hp 1,122 um2, buffer_out 1,263 um2 |
 | rails, ports and wiring | 5,000 um2 | 5,000 um2 | the plan's allowance, not forecast |
-| whole block | 150,037 um2 | 108,000 um2 (limit 120,000 um2) |  |
+| whole block | 140,854 um2 | 108,000 um2 (limit 120,000 um2) |  |
+
+The forecast is 20,854 um2 over the limit and 32,854 um2 over the plan's total. The plan's levers, in order, are one ring a cell, bias devices in strong inversion or a shared gate line, and last the capacitors scaled down with every gm.
 
 ## Linearity and THD
 
-The filter must reach 1 % THD (-40 dB) at 290 mVpp or more. With HD3 rising as the square of the amplitude, that puts the target at -46.5 dB for 200 mVpp. Each transconductor is taken as i = Gm V_L tanh(v / V_L) with V_L = 2 n UT L = 221.2 mV (63.2 mV for a plain pair), whose gm falls by 10 % at 72.4 mV (20.7 mV plain). The third harmonic of each cell is injected at its output and carried to vout through the linear network at three times the signal frequency.
+The filter must reach 1 % THD (-40 dB) at 290 mVpp or more. With HD3 rising as the square of the amplitude, that puts the target at -46.5 dB for 200 mVpp. Each transconductor is taken as i = Gm V_L tanh(v / V_L) with V_L = 2 n UT L = 221.0 mV (63.1 mV for a plain pair), whose gm falls by 10 % at 72.4 mV (20.7 mV plain). The third harmonic of each cell is injected at its output and carried to vout through the linear network at three times the signal frequency.
 
 | Transconductor | Peak input at 200 mVpp | Own HD3 | HD3 at vout |
 |---|---|---|---|
 | low-pass gm1 (vin to x) | 47.4 mV | -48.3 dB | -62.0 dB |
 | low-pass gm2, x to y | 32.5 mV | -54.9 dB | -62.5 dB |
-| low-pass gm2, y to x | 32.5 mV | -54.9 dB | -71.9 dB |
+| low-pass gm2, y to x | 32.5 mV | -54.9 dB | -71.8 dB |
 | high-pass gm1 (output to x) | 28.0 mV | -57.5 dB | -83.6 dB |
-| high-pass gm2 (y to vcm) | 104.6 mV | -34.6 dB | -49.3 dB |
+| high-pass gm2 (y to vcm) | 104.6 mV | -34.6 dB | -49.2 dB |
 
 The sum at vout is -46.8 dB at 200 mVpp and -40.3 dB at 290 mVpp. The high-pass's grounded transconductor dominates, and the network lowers its own HD3 by 14.7 dB. Its cell target is therefore an HD3 of -34.6 dB or lower at 104.6 mV peak.
 
 ## Noise and dynamic range
 
-The resistor version of the cascade has 50.1 uV rms of output noise from 100 Hz to 2000 Hz with C2 = 4 pF, and 39.0 uV with the chosen capacitors. In the gm-C version each transconductor has a current noise of 4 kT gm times the excess that its sign-off row allows, 8.51, and each follower 4 kT gm times 2 n = 2.43. Flicker noise is not counted here. The transconductor's .noise bench measures it.
+The resistor version of the cascade has 50.1 uV rms of output noise from 100 Hz to 2000 Hz with C2 = 4 pF, and 39.0 uV with the chosen capacitors. In the gm-C version each transconductor has a current noise of 4 kT gm times the excess that its sign-off row allows, 8.51, and each follower 4 kT gm times 2 n = 3.16 with the n of its tail current. Flicker noise is not counted here. The transconductor's .noise bench measures it.
 
 | Source | Share of output noise power |
 |---|---|
-| low-pass gm2, x to y | 43.6% |
-| high-pass gm2 (y to vcm) | 27.3% |
-| high-pass gm1 (output to x) | 10.2% |
-| low-pass gm1 (vin to x) | 7.6% |
-| low-pass gm2, y to x | 7.6% |
-| high-pass follower | 3.5% |
+| low-pass gm2, x to y | 43.1% |
+| high-pass gm2 (y to vcm) | 27.0% |
+| high-pass gm1 (output to x) | 10.0% |
+| low-pass gm1 (vin to x) | 7.5% |
+| low-pass gm2, y to x | 7.5% |
+| high-pass follower | 4.5% |
 | low-pass follower | 0.2% |
 | output buffer | 0.1% |
 
-The total is 124.9 uV rms. The dynamic range at 1 % THD and 290 mVpp is 58.3 dB, and 50 dB would need 112 mVpp at 1 % THD.
+The total is 125.6 uV rms. The dynamic range at 1 % THD and 290 mVpp is 58.2 dB, and 50 dB would need 112 mVpp at 1 % THD. With the excess that the transconductor's benches measured, 6.79 at its worst, the noise is 112.9 uV rms and the dynamic range 59.2 dB.
 
 ## vcm from the cells' own windows
 
@@ -251,7 +258,7 @@ vcm comes from an ideal source in the testbench, so one value must serve every c
 
 The common window runs from 0.791 V (F1 at fs_0_1v62, tail at inp-170) to 0.849 V (gm1L at sf_0_1v62, b1 at inp+170/inn-170). vcm is placed at 0.82 V, near its centre, which leaves 28.5 mV to the nearer edge. A follower's offset moves the DC level of the cells behind it by the same amount, so that room is each follower's offset allowance at 3 sigma.
 
-Under PTAT bias the gm of gm_triplet's input unit goes as 1/n, and the probe's n moves it by at most +0.33% (sf_0) from tt_27.
+Under PTAT bias the gm of gm_triplet's input unit goes as 1/n, and the probe's n moves it by at most -0.29% (fs_70) from tt_27.
 
 ## Tests
 
@@ -270,7 +277,7 @@ These tests hold the figures above against a hand calculation or a second simula
 | output conductance and gain | tests/test_sizing.py::test_output_conductance_lowers_gain |
 | vout load cases | tests/test_sizing.py::test_output_buffer_outside_loops |
 | bias currents | tests/test_sizing.py::test_bias_current_by_hand |
-| mirror branches | tests/test_sizing.py::test_mirror_branch_error, tests/test_sizing_mismatch.py |
+| mirror branches | tests/test_sizing.py::test_branch_correlation, tests/test_sizing_mismatch.py |
 | input capacitance and Q of the low-pass | tests/test_sizing.py::test_low_pass_units_restore_q |
 | gm pole in the network | tests/test_sizing.py::test_gm_pole_in_the_network |
 | corner sensitivities | tests/test_sizing.py::test_sensitivity_against_a_perturbed_solve |
