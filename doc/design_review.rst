@@ -81,7 +81,7 @@ Each finding of the design review of the architecture has one row here, from the
      - Under tt_mm the gm of a 4/4 nfet at a fixed 30 nA moves 0.0003 %, while its current at a fixed Vgs moves 2.2 % to 2.6 %.
      - medium
      - The mismatch share is carried by the bias mirrors, which are sized for it.
-     - In ``signoff run signoff/transconductor.toml`` at step 6 the chosen cell's gm_mc row was missed with 2.46 % against 1.8 % (see P4). Open, with the pending row transconductor:spec:gm_mc/schematic, and the bias mirror bench is open.
+     - In ``signoff run signoff/transconductor.toml`` at step 6 the chosen cell's gm_mc row was missed with 2.46 % against 1.8 % (see P4). Open, with the pending row transconductor:spec:gm_mc/schematic. At step 7a ``signoff run signoff/bias.toml`` holds 1 sigma of every bias branch at 0.6 % or less over 40 samples, met on the schematic with 0.490 % at worst.
    * - P3, the replica does not hold the degeneration's conductance
      - In a probe of the split-tail cell outside the repository, the degeneration nfet's conductance at zero drain voltage over its saturated replica's current moved by 7 % between 0 C and 70 C, and in the signed configuration the split-tail form's gm moved by -4.3 % to +3.3 % over 15 corners at 17.3 nA, against +-1 %.
      - high
@@ -91,7 +91,7 @@ Each finding of the design review of the architecture has one row here, from the
      - Under mismatch the kit's nfet_01v8 varies voff by 7 mV um / sqrt(W L mult) besides vth0 by 3.356 mV um, and a kit line with m and no mult draws one sample for all its fingers. If voff acts as threshold does in weak inversion, a branch spreads about 2.3 times more than P2 and the sizing study assumed.
      - high
      - Every device line carries mult equal to m. The transconductor's gm_mc row stays a listed miss (2.46 % against 1.8 %), and the sizing study's mirror areas are listed for rework.
-     - ``signoff run signoff/transconductor.toml`` at step 6, and the pending rows transconductor:spec:gm_mc/schematic and renlet:sizing_mismatch_voff. Open.
+     - ``signoff run signoff/transconductor.toml`` at step 6, and the pending row transconductor:spec:gm_mc/schematic. At step 7a the sizing study reads the mismatch of both model sets from the kit (renlet/sizing/mismatch.py): voff varies only in the binned models, so the continuous models that signoff runs move only the threshold, and the row renlet:sizing_mismatch_voff is closed. The gm_mc miss stays open.
    * - F1, the stacked diode form has no usable vcm
      - At vcm 1.3 V the diode-side input nfet has 3 mV across it at sf_0 and 1.62 V and 26 mV at 1.8 V at the 200 mVpp peak (Gm 26 % low), because its drain hangs a pfet gate voltage (0.98 V at sf_0) below vdd, and at vcm 1.0 V the common node has no room for a tail.
      - medium
@@ -106,7 +106,7 @@ Each finding of the design review of the architecture has one row here, from the
      - A 200-sample run of 4/4 mirror branches at 10 nA gave 3.0 % and 2.9 % with a correlation of 0.47, and at the plan's 1 % per branch the corners' 3 sigma is 2.8 %.
      - medium
      - Branch error is taken as sqrt(2) sigma(Vth) / (n UT) with the shared reference counted, and each branch is sized for 0.6 %.
-     - Covered for the sizing by ``tests/test_sizing.py::test_mirror_branch_error``. ``make mc`` on the bias bench (step 11) is open.
+     - Covered for the sizing by ``tests/test_sizing_mismatch.py``, which holds the predicted error of one branch against 200-sample runs on both model sets, and at step 7a by the 1 sigma rows of ``signoff/bias.toml``. ``make mc`` on the bias bench (step 11) is open.
    * - F4, the stacked shares did not fit
      - At cap_high f_low = 195 x 0.98 x 0.98 x 0.97 / 1.136 = 159.9 Hz, under 160 Hz, because the plan had divided the shares where they multiply.
      - high
