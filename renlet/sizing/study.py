@@ -289,11 +289,11 @@ def run(t: Targets, folder: Path, report=print) -> Study:
     arrays = [MimArray(f"{t.mim_unit_um:g}", f"{t.mim_unit_um:g}", (drawn.c1_units, drawn.c2_units)),
               MimArray(f"{t.mim_unit_um:g}", f"{t.mim_unit_um:g}", (t.hp_c_units, t.hp_c_units))]
     parts = area.forecast(arrays, [OffsetTriplet()] * len(TRANSCONDUCTORS), FOLLOWER_CELLS, [BiasBranches()])
-    total = sum(part.forecast for part in parts)
-    steps["area"] = {"parts": parts, "total": total}
+    block_area = sum(part.forecast for part in parts)
+    steps["area"] = {"parts": parts, "total": block_area}
     for part in parts:
         report(f"  {part.name}: {part.forecast:,.0f} um2 against {part.budget:,.0f} um2 ({part.detail})")
-    report(f"  block {total:,.0f} um2 against the plan's {area.PLAN_TOTAL:,.0f} um2 and the {area.LIMIT:,.0f} um2 limit")
+    report(f"  block {block_area:,.0f} um2 against the plan's {area.PLAN_TOTAL:,.0f} um2 and the {area.LIMIT:,.0f} um2 limit")
 
     # Linearity and the THD target
     report("== linearity, noise and dynamic range")
