@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CONFIGS := signoff/primitives.toml signoff/transconductor.toml signoff/follower.toml signoff/bias.toml
+CONFIGS := signoff/primitives.toml signoff/transconductor.toml signoff/follower.toml signoff/bias.toml signoff/bandpass.toml
 
 .PHONY: all env test views check-layout sizing signoff clean
 
@@ -21,9 +21,10 @@ test: env
 	$(PY) -m pytest -v
 
 views: env
-	rm -rf build/primitives build/transconductor build/follower build/bias
+	rm -rf build/primitives build/transconductor build/follower build/bias build/bandpass
 	$(PY) -m renlet.primitives.gallery build/primitives
 	$(PY) -m renlet.blocks.gallery build
+	$(PY) -m renlet.blocks.nodeset build/bandpass/emg_bandpass.spice build/bandpass/emg_bandpass.nodeset
 
 check-layout: env
 	$(PY) -m renlet.checks build/primitives/layout_checks.json

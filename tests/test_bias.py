@@ -10,6 +10,7 @@ from renlet.blocks import gallery
 from renlet.blocks.bias import OUTPUTS, REFERENCE, BiasBranches, Ladder, ratio
 from renlet.blocks.transconductor import Netlist, nfet, pfet
 from renlet.emit import spice
+from renlet.sizing import params
 from renlet.units import GridError, UnitError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -69,7 +70,8 @@ def test_units_give_each_ratio():
         assert -0.05 < error < 0.01
     assert desc.designed("gm1l") == pytest.approx((22 / 22) * (16 / 32))
     assert desc.designed("flp") == pytest.approx(16 / (3 / 5 + 4 / 7))
-    assert ratio("flp") == pytest.approx(136.383e-9 / REFERENCE)
+    study = params.read()
+    assert ratio("flp") == pytest.approx(study.bias["flp"] / study.reference)
     with pytest.raises(KeyError):
         ratio("nokit")
 
@@ -110,13 +112,17 @@ def test_gallery_and_views():
 # Keep the benches' numbers equal to the description's
 def test_bench_ratios_are_the_cells():
     text = (BENCHES / "ratio.sp").read_text()
-    found = dict(re.findall(r"^let r_(\w+) = (\S+)$", text, re.M))
-    assert set(found) == set(OUTPUTS)
-    for output, value in found.items():
-        assert float(value) == pytest.approx(ratio(output), rel=1e-9), output
+    found = re.findall(r"^\.csparam r_(\w+)=\{ib_(\w+)/iref\}$", text, re.M)
+    assert sorted(found) == sorted((output, output) for output in OUTPUTS)
+    study = params.read()
+    assert study.reference == pytest.approx(REFERENCE, rel=1e-9)
+    for output in OUTPUTS:
+        assert study.bias[output] / study.reference == pytest.approx(ratio(output), rel=1e-9), output
+    for bench in ("ratio.sp", "compliance.sp"):
+        assert re.search(r"^Bref vdd \w+ i = iref \* ", (BENCHES / bench).read_text(), re.M), bench
     held = re.search(r"^\.param pin_gm=(\S+) pin_f=(\S+)$", text, re.M)
     assert [float(v) for v in held.groups()] == [PIN_GM[1], PIN_F[1]]
-    ends = re.search(r"^\.param gm_low=(\S+) gm_high=(\S+) f_low=(\S+) f_high=(\S+)$",
+    ends = re.search(r"^\.param pin_gm_low=(\S+) pin_gm_high=(\S+) pin_f_low=(\S+) pin_f_high=(\S+)$",
                      (BENCHES / "compliance.sp").read_text(), re.M)
     assert [float(v) for v in ends.groups()] == [PIN_GM[0], PIN_GM[2], PIN_F[0], PIN_F[2]]
 
@@ -128,7 +134,8 @@ def run_bench(folder: Path, bench: str, **values) -> dict[str, list[float]]:
     for name, value in values.items():
         cell, count = re.subn(rf"\b{name}=\S+", f"{name}={value!r}", cell)
         assert count == 1, name
-    deck = "\n".join([title, f".lib {kit_library()} tt", ".param vdd=1.8", ".temp 27", cell, body])
+    deck = "\n".join([title, f".lib {kit_library()} tt", ".param vdd=1.8", ".temp 27", f'.include "{params.FILE}"',
+                      cell, body])
     output = run_deck(folder, bench, deck)
     found: dict[str, list[float]] = {}
     for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.M):
@@ -178,7 +185,8 @@ def test_compliance_method(tmp_path):
 
 def test_bench_fails_without_its_cell(tmp_path):
     title, body = (BENCHES / "ratio.sp").read_text().split("\n", 1)
-    deck = "\n".join([title, f".lib {kit_library()} tt", ".param vdd=1.8", ".temp 27", body])
+    deck = "\n".join([title, f".lib {kit_library()} tt", ".param vdd=1.8", ".temp 27", f'.include "{params.FILE}"',
+                      body])
     with pytest.raises(pytest.fail.Exception):
         run_deck(tmp_path, "ratio.sp", deck)
 
@@ -192,11 +200,12 @@ def width_deck(library: Path, corner: str, temp: int, desc: BiasBranches) -> str
     Ladder.of((1, 19)).draw(copies, "wide", pfet("1", "20"), "wide", "pgate", "vdd")
     return "\n".join([
         "* the master's copies in two unit widths", f".lib {library} {corner}", f".temp {temp}",
-        "Vdd vdd 0 1.8", "Vss vss 0 0", "Iref vdd ibias 10n", "Vpin pin 0 0.55", "Vsame same pin 0", "Vwide wide pin 0",
+        "Vdd vdd 0 1.8", "Vss vss 0 0", f"Iref vdd ibias {REFERENCE:.6g}", "Vpin pin 0 0.55", "Vsame same pin 0",
+        "Vwide wide pin 0",
         *desc.spice_lines(), *copies.lines,
         ".control", "op",
-        "let value = i(vsame) / 10n", 'echo "same = $&value"',
-        "let value = i(vwide) / 10n", 'echo "wide = $&value"',
+        f"let value = i(vsame) / {REFERENCE:.6g}", 'echo "same = $&value"',
+        f"let value = i(vwide) / {REFERENCE:.6g}", 'echo "wide = $&value"',
         ".endc", ".end", ""])
 
 
@@ -219,7 +228,7 @@ def probe_deck(library: Path, cell: Path, desc: BiasBranches) -> str:
     return "\n".join([
         "* gm/I of the bias ladders and slope factors of their units", f".lib {library} tt", f".include {cell}",
         ".temp 27", "Vdd vdd 0 1.8", "Vgm gm 0 0.325", "Vf f 0 0.55",
-        "I1 vdd ib1 10n", "I2 vdd ib2 10.1n",
+        f"I1 vdd ib1 {REFERENCE:.6g}", f"I2 vdd ib2 {1.01 * REFERENCE:.6g}",
         "X1 ib1 gm gm gm gm gm f f f vdd 0 bias_branches", "X2 ib2 gm gm gm gm gm f f f vdd 0 bias_branches",
         "In1 vdd n1 0.1n", desc.nfet_unit.line("Xn1", "n1", "n1", "0", "0"),
         "In2 vdd n2 0.101n", desc.nfet_unit.line("Xn2", "n2", "n2", "0", "0"),

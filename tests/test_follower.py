@@ -13,6 +13,7 @@ from renlet.blocks import gallery
 from renlet.blocks.follower import FOLLOWERS, TAIL_RATIO, Follower
 from renlet.blocks.transconductor import PORTS, Composite, nfet, pfet
 from renlet.emit import spice
+from renlet.sizing import params as study
 from renlet.units import GridError, UnitError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,6 +24,9 @@ METHODS = ROOT / "benches/methods"
 SUFFIX = {"follower_lp": "lp", "follower_hp": "hp", "buffer_out": "out"}
 LOAD_F = {"follower_lp": 35.41e-12, "follower_hp": 1.00e-12, "buffer_out": 21e-12}
 LOAD_OHM = {"buffer_out": 10e6}
+
+# Each cell's bias current in the study's parameter file
+BIAS = {"follower_lp": "ib_flp", "follower_hp": "ib_fhp", "buffer_out": "ib_fout"}
 
 
 # Describe the cells
@@ -137,14 +141,19 @@ def test_views_are_current():
 
 # Run a bench on stand-in cells
 def bench_params(deck: Path) -> dict[str, float]:
-    """The values of the bench's one .param line, in SI units."""
+    """The study's values from its parameter file and those of the bench's one .param line, in SI units."""
     lines = re.findall(r"^\.param (.*)$", deck.read_text(), re.M)
     assert len(lines) == 1, f"{deck.name} must keep its values in one .param line"
     scale = {"n": 1e-9, "u": 1e-6, "m": 1e-3, "p": 1e-12}
     values = {}
     for name, text in re.findall(r"(\w+)=(\S+)", lines[0]):
         values[name] = float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
-    return values
+
+    # Refuse a bench that sets again what the study gives
+    given = study.parse(study.FILE.read_text())
+    repeated = sorted(set(values) & set(given))
+    assert not repeated, f"{deck.name} sets {', '.join(repeated)}, which {study.FILE.name} gives"
+    return {**given, **values}
 
 
 def standin_cells(standin: str, values: dict[str, dict[str, float]]) -> list[str]:
@@ -161,7 +170,8 @@ def standin_cells(standin: str, values: dict[str, dict[str, float]]) -> list[str
 def run_bench(tmp_path, bench: str, standin: str, values, temp: float = 27.0) -> dict[str, float]:
     title, body = (BENCHES / bench).read_text().split("\n", 1)
     cells = standin_cells(standin, values)
-    deck = "\n".join([title, f".lib {kit_library()} tt", ".param vdd=1.8", f".temp {temp}", *cells, body])
+    deck = "\n".join([title, f".lib {kit_library()} tt", ".param vdd=1.8", f".temp {temp}", f'.include "{study.FILE}"',
+                      *cells, body])
     output = run_deck(tmp_path, bench, deck)
 
     # Refuse a run with any ngspice error, as signoff does
@@ -316,7 +326,7 @@ def test_op_method(tmp_path):
             printed = re.search(rf"^{suffix} device {label} least vds (\S+) mV$", output, re.M).group(1)
             assert float(printed) == pytest.approx(1000 * value, abs=1e-3)
         assert values[f"offset_mv_{suffix}"] == pytest.approx(1000 * LEVELS[name]["offset"], abs=1e-4)
-        expected = (LEVELS[name]["iq"] + params[f"ib_{suffix}"]) * 1e9
+        expected = (LEVELS[name]["iq"] + params[BIAS[name]]) * 1e9
         assert values[f"idd_na_{suffix}"] == pytest.approx(expected, rel=1e-5)
 
     # The least falls on different devices and at both input steps
@@ -334,13 +344,21 @@ def test_op_method_fails_without_inner_nets(tmp_path):
 
 def test_bench_params_refuse_a_second_line(tmp_path):
     deck = tmp_path / "op.sp"
-    deck.write_text("* op\n.param vcm=0.87\n.param ib_lp=97.80n\n")
+    deck.write_text("* op\n.param swing=0.17\n.param peak=97.80m\n")
     with pytest.raises(AssertionError):
         bench_params(deck)
 
 
 def test_bench_params_refuse_a_garbled_value(tmp_path):
     deck = tmp_path / "op.sp"
-    deck.write_text("* op\n.param vcm=0.87 ib_lp=97.80q\n")
+    deck.write_text("* op\n.param swing=0.17 peak=97.80q\n")
     with pytest.raises(ValueError):
+        bench_params(deck)
+
+
+@pytest.mark.parametrize("name", ["vcm", "ib_flp"])
+def test_bench_params_refuse_a_value_of_the_study(tmp_path, name):
+    deck = tmp_path / "op.sp"
+    deck.write_text(f"* op\n.param swing=0.17 {name}=0.87\n")
+    with pytest.raises(AssertionError, match=name):
         bench_params(deck)

@@ -11,7 +11,7 @@ from ngspice_run import kit_library, read_values, run_deck
 from renlet.blocks import gallery
 from renlet.blocks.transconductor import OffsetTriplet, nfet, pfet
 from renlet.emit import spice
-from renlet.sizing import probe, window
+from renlet.sizing import params, probe, window
 from renlet.sizing.probe import CORNERS
 from renlet.sizing.targets import SizingError
 
@@ -267,10 +267,16 @@ def op_headroom(folder: Path, corner, vcm: float) -> tuple[float, str]:
     """The op bench's headroom of the chosen cell and its least device at one vcm."""
     name, process, celsius, vdd = corner
     title, body = (ROOT / "benches/transconductor/op.sp").read_text().split("\n", 1)
-    assert body.count(".param vcm=0.82 ") == 1
-    body = body.replace(".param vcm=0.82 ", f".param vcm={vcm:.6f} ")
+    assert not re.search(r"^\.param\b.*\bvcm=", body, re.M)
+
+    # Include the study's parameters with vcm replaced
+    study, count = re.subn(r"^\.param vcm=\S+$", f".param vcm={vcm:.6f}", params.FILE.read_text(), flags=re.M)
+    assert count == 1
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / params.FILE.name).write_text(study)
     cells = [spice(desc, generator=gallery.GENERATOR) for desc in gallery.TRANSCONDUCTORS]
-    deck = "\n".join([title, f".lib {kit_library()} {process}", f".param vdd={vdd}", f".temp {celsius}", *cells, body])
+    deck = "\n".join([title, f".lib {kit_library()} {process}", f".param vdd={vdd}", f".temp {celsius}",
+                      f'.include "{folder / params.FILE.name}"', *cells, body])
     output = run_deck(folder, "op.sp", deck)
     devices = {label: float(value) for label, value in re.findall(r"^device (\w+) least vds (\S+) mV$", output, re.M)}
     assert len(devices) == 12
@@ -281,7 +287,8 @@ def op_headroom(folder: Path, corner, vcm: float) -> tuple[float, str]:
 def test_window_agrees_with_the_op_bench(tmp_path):
     kit_library()
     corners = [corner for corner in CORNERS if corner[0] in ("tt_27", "sf_0_1v62")]
-    found = window.run(OffsetTriplet(), "transconductor", 4.991e-9, tmp_path / "window", corners=corners, workers=2)
+    current = params.read().bias["gm1l"]
+    found = window.run(OffsetTriplet(), "transconductor", current, tmp_path / "window", corners=corners, workers=2)
     step = 0.002
     for corner in corners:
         edges = found[corner[0]]

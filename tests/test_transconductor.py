@@ -11,6 +11,7 @@ from ngspice_run import kit_library, run_deck
 from renlet.blocks import gallery
 from renlet.blocks.transconductor import PORTS, Bias, Composite, Netlist, OffsetTriplet, SplitTail, Stacked, nfet, pfet
 from renlet.emit import spice
+from renlet.sizing import params
 from renlet.units import GridError, UnitError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -111,7 +112,8 @@ def run_bench(tmp_path, bench: str, standin: str, temp: float = 27.0) -> dict[st
     # Put the stand-in under the name of every cell that the bench instantiates
     for desc in gallery.TRANSCONDUCTORS:
         cells += [f".subckt {desc.name} {' '.join(PORTS)}", f"X1 {' '.join(PORTS)} standin", f".ends {desc.name}"]
-    deck = "\n".join([title, f".lib {kit_library()} tt", ".param vdd=1.8", f".temp {temp}", *cells, body])
+    deck = "\n".join([title, f".lib {kit_library()} tt", ".param vdd=1.8", f".temp {temp}", f'.include "{params.FILE}"',
+                      *cells, body])
     output = run_deck(tmp_path, bench, deck)
     values = {}
     for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.M):

@@ -1,12 +1,14 @@
 * ratio: each output's current against its design ratio of ibias, and the supply current
-* ibias is an ideal PTAT current from vdd. Each transconductor output is held
-* at 0.325 V and each follower output at 0.55 V, the middle of the range of
-* its load's bias pin, through a 0 V source that reads its current. The
-* supply current is the whole current from vdd, ibias included.
+* ibias is an ideal PTAT current from vdd, iref at 27 C. The design ratio of
+* each output is its current over iref, both taken from the configuration's
+* renlet/sizing/bandpass_params.spice. Each transconductor output is held at
+* 0.325 V and each follower output at 0.55 V, the middle of the range of its
+* load's bias pin, through a 0 V source that reads its current. The supply
+* current is the whole current from vdd, ibias included.
 
 .param pin_gm=0.325 pin_f=0.55
 Vdd vdd 0 {vdd}
-Bref vdd ref i = 10n * (temper + 273.15) / 300.15
+Bref vdd ref i = iref * (temper + 273.15) / 300.15
 Vref ref ibias 0
 Vgm gm 0 {pin_gm}
 Vf f 0 {pin_f}
@@ -20,18 +22,19 @@ Vflp flp f 0
 Vfhp fhp f 0
 Vfout fout f 0
 
+* Design ratios of the outputs to ibias, passed to the control block by
+* .csparam, because a .param cannot be read there
+.csparam r_gm1l={ib_gm1l/iref}
+.csparam r_gm2la={ib_gm2la/iref}
+.csparam r_gm2lb={ib_gm2lb/iref}
+.csparam r_gm1h={ib_gm1h/iref}
+.csparam r_gm2h={ib_gm2h/iref}
+.csparam r_flp={ib_flp/iref}
+.csparam r_fhp={ib_fhp/iref}
+.csparam r_fout={ib_fout/iref}
+
 .control
 op
-
-* Design ratios of the outputs to ibias
-let r_gm1l = 0.4991
-let r_gm2la = 0.4991
-let r_gm2lb = 0.4991
-let r_gm1h = 0.1640
-let r_gm2h = 0.0807
-let r_flp = 13.6383
-let r_fhp = 0.3852
-let r_fout = 8.0883
 
 let reference = i(vref)
 let err_gm1l_pct = 100 * (i(vgm1l) / (r_gm1l * reference) - 1)

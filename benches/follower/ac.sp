@@ -6,13 +6,15 @@
 * into each follower's own load. A second buffer without its 10 MOhm gives the
 * buffer's own gain at DC, and the loaded figure is printed beside it.
 
-.param vcm=0.82 ib_lp=136.383n ib_hp=3.852n ib_out=80.883n
+* vcm and each cell's current (ib_flp, ib_fhp and ib_fout) are read from
+* renlet/sizing/bandpass_params.spice, which the configuration includes ahead of
+* this deck.
 Vdd vdd 0 {vdd}
 Vcm cm 0 {vcm}
 Vin in cm dc 0 ac 1
 
 * low-pass follower into 35.41 pF
-Blp vdd blp i = ib_lp * (temper + 273.15) / 300.15
+Blp vdd blp i = ib_flp * (temper + 273.15) / 300.15
 Xlp in nlp olp blp vdd 0 follower_lp
 Clp olp 0 35.41p
 Elp flp 0 olp 0 1
@@ -20,7 +22,7 @@ Rlp flp nlp 1g
 Cnlp nlp cm 1
 
 * high-pass follower into 1 pF
-Bhp vdd bhp i = ib_hp * (temper + 273.15) / 300.15
+Bhp vdd bhp i = ib_fhp * (temper + 273.15) / 300.15
 Xhp in nhp ohp bhp vdd 0 follower_hp
 Chp ohp 0 1p
 Ehp fhp 0 ohp 0 1
@@ -28,7 +30,7 @@ Rhp fhp nhp 1g
 Cnhp nhp cm 1
 
 * output buffer into 21 pF and 10 MOhm to vcm
-Bout vdd bout i = ib_out * (temper + 273.15) / 300.15
+Bout vdd bout i = ib_fout * (temper + 273.15) / 300.15
 Xout in nout oout bout vdd 0 buffer_out
 Cout oout 0 21p
 Rout oout cm 10meg
@@ -37,7 +39,7 @@ Rfout fout nout 1g
 Cnout nout cm 1
 
 * output buffer into 21 pF alone, for its own gain at DC
-Bown vdd bown i = ib_out * (temper + 273.15) / 300.15
+Bown vdd bown i = ib_fout * (temper + 273.15) / 300.15
 Xown in nown oown bown vdd 0 buffer_out
 Cown oown 0 21p
 Eown fown 0 oown 0 1

@@ -6,7 +6,10 @@
 * from its drain to its source. The supply current, bias included, and the
 * output offset are read at vcm.
 
-.param vcm=0.82 swing=0.17 ib_lp=136.383n ib_hp=3.852n ib_out=80.883n
+* vcm and each cell's current (ib_flp, ib_fhp and ib_fout) are read from
+* renlet/sizing/bandpass_params.spice, which the configuration includes ahead of
+* this deck.
+.param swing=0.17
 Vdd vdd 0 {vdd}
 Vcm cm 0 {vcm}
 
@@ -15,19 +18,19 @@ Vin in 0 {vcm + sign * swing}
 
 * low-pass follower into 35.41 pF
 Vslp vlp vdd 0
-Blp vlp blp i = ib_lp * (temper + 273.15) / 300.15
+Blp vlp blp i = ib_flp * (temper + 273.15) / 300.15
 Xlp in olp olp blp vlp 0 follower_lp
 Clp olp 0 35.41p
 
 * high-pass follower into 1 pF
 Vshp vhp vdd 0
-Bhp vhp bhp i = ib_hp * (temper + 273.15) / 300.15
+Bhp vhp bhp i = ib_fhp * (temper + 273.15) / 300.15
 Xhp in ohp ohp bhp vhp 0 follower_hp
 Chp ohp 0 1p
 
 * output buffer into 21 pF and 10 MOhm to vcm
 Vsout vout vdd 0
-Bout vout bout i = ib_out * (temper + 273.15) / 300.15
+Bout vout bout i = ib_fout * (temper + 273.15) / 300.15
 Xout in oout oout bout vout 0 buffer_out
 Cout oout 0 21p
 Rout oout cm 10meg

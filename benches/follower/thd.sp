@@ -6,24 +6,27 @@
 * whole periods are sampled in 4000 equal steps and projected onto harmonics
 * 1 to 10. The last sample is dropped, so the window holds whole periods only.
 
-.param vcm=0.82 peak=0.1 peak_out=0.1035 freq=490 ib_lp=136.383n ib_hp=3.852n ib_out=80.883n
+* vcm and each cell's current (ib_flp, ib_fhp and ib_fout) are read from
+* renlet/sizing/bandpass_params.spice, which the configuration includes ahead of
+* this deck.
+.param peak=0.1 peak_out=0.1035 freq=490
 Vdd vdd 0 {vdd}
 Vcm cm 0 {vcm}
 Vin in 0 sin({vcm} {peak} {freq})
 Vinout inout 0 sin({vcm} {peak_out} {freq})
 
 * low-pass follower into 35.41 pF
-Blp vdd blp i = ib_lp * (temper + 273.15) / 300.15
+Blp vdd blp i = ib_flp * (temper + 273.15) / 300.15
 Xlp in olp olp blp vdd 0 follower_lp
 Clp olp 0 35.41p
 
 * high-pass follower into 1 pF
-Bhp vdd bhp i = ib_hp * (temper + 273.15) / 300.15
+Bhp vdd bhp i = ib_fhp * (temper + 273.15) / 300.15
 Xhp in ohp ohp bhp vdd 0 follower_hp
 Chp ohp 0 1p
 
 * output buffer into 21 pF and 10 MOhm to vcm
-Bout vdd bout i = ib_out * (temper + 273.15) / 300.15
+Bout vdd bout i = ib_fout * (temper + 273.15) / 300.15
 Xout inout oout oout bout vdd 0 buffer_out
 Cout oout 0 21p
 Rout oout cm 10meg

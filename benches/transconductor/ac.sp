@@ -7,7 +7,10 @@
 * chosen cell runs at the low-pass current and at the high-pass gm1 and gm2
 * currents (h1 and h2).
 
-.param vcm=0.82 ib_triplet=4.991n ib_h1=1.640n ib_h2=0.807n ib_split=1.442n ib_stacked=3.46n
+* vcm and the chosen cell's currents (ib_gm1l, ib_gm1h and ib_gm2h) are read from
+* renlet/sizing/bandpass_params.spice, which the configuration includes ahead of
+* this deck. The other forms' currents are set here.
+.param ib_split=1.442n ib_stacked=3.46n
 * Each cell is held against its own gm at tt_27, which is kept in the lines
 * below (86.433 nS, 29.16 nS and 14.582 nS for the chosen cell at its three
 * currents, 56.305 nS and 44.931 nS for the other forms).
@@ -18,42 +21,42 @@ Ep inp cm d 0 0.5
 En inn cm d 0 -0.5
 
 * chosen cell: gm, then go
-B1 vdd b1 i = ib_triplet * (temper + 273.15) / 300.15
+B1 vdd b1 i = ib_gm1l * (temper + 273.15) / 300.15
 X1 inp inn o1 b1 vdd 0 gm_triplet
 V1 cm o1 0
-B2 vdd b2 i = ib_triplet * (temper + 273.15) / 300.15
+B2 vdd b2 i = ib_gm1l * (temper + 273.15) / 300.15
 X2 cm cm o2 b2 vdd 0 gm_triplet
 V2 o2d o2 0
 Vo2 o2d cm dc 0 ac 1
 
 * input capacitance of the chosen cell
-B7 vdd b7 i = ib_triplet * (temper + 273.15) / 300.15
+B7 vdd b7 i = ib_gm1l * (temper + 273.15) / 300.15
 Vi7 i7 cm dc 0 ac 1
 X7 i7 cm o7 b7 vdd 0 gm_triplet
 V7 cm o7 0
 
 * chosen cell at the high-pass gm1 current: gm, go, input capacitance
-Bh1 vdd bh1 i = ib_h1 * (temper + 273.15) / 300.15
+Bh1 vdd bh1 i = ib_gm1h * (temper + 273.15) / 300.15
 Xh1 inp inn oh1 bh1 vdd 0 gm_triplet
 Vh1 cm oh1 0
-Bh1o vdd bh1o i = ib_h1 * (temper + 273.15) / 300.15
+Bh1o vdd bh1o i = ib_gm1h * (temper + 273.15) / 300.15
 Xh1o cm cm oh1o bh1o vdd 0 gm_triplet
 Vh1o oh1od oh1o 0
 Voh1 oh1od cm dc 0 ac 1
-Bh1i vdd bh1i i = ib_h1 * (temper + 273.15) / 300.15
+Bh1i vdd bh1i i = ib_gm1h * (temper + 273.15) / 300.15
 Vih1 ih1 cm dc 0 ac 1
 Xh1i ih1 cm oh1i bh1i vdd 0 gm_triplet
 Vh1i cm oh1i 0
 
 * chosen cell at the high-pass gm2 current: gm, go, input capacitance
-Bh2 vdd bh2 i = ib_h2 * (temper + 273.15) / 300.15
+Bh2 vdd bh2 i = ib_gm2h * (temper + 273.15) / 300.15
 Xh2 inp inn oh2 bh2 vdd 0 gm_triplet
 Vh2 cm oh2 0
-Bh2o vdd bh2o i = ib_h2 * (temper + 273.15) / 300.15
+Bh2o vdd bh2o i = ib_gm2h * (temper + 273.15) / 300.15
 Xh2o cm cm oh2o bh2o vdd 0 gm_triplet
 Vh2o oh2od oh2o 0
 Voh2 oh2od cm dc 0 ac 1
-Bh2i vdd bh2i i = ib_h2 * (temper + 273.15) / 300.15
+Bh2i vdd bh2i i = ib_gm2h * (temper + 273.15) / 300.15
 Vih2 ih2 cm dc 0 ac 1
 Xh2i ih2 cm oh2i bh2i vdd 0 gm_triplet
 Vh2i cm oh2i 0

@@ -5,7 +5,10 @@
 * first and third harmonics. The chosen cell runs at the low-pass current and
 * at the high-pass gm1 and gm2 currents.
 
-.param vcm=0.82 peak=0.1046 freq=200 ib_triplet=4.991n ib_h1=1.640n ib_h2=0.807n ib_split=1.442n ib_stacked=3.46n
+* vcm and the chosen cell's currents (ib_gm1l, ib_gm1h and ib_gm2h) are read from
+* renlet/sizing/bandpass_params.spice, which the configuration includes ahead of
+* this deck. The other forms' currents are set here.
+.param peak=0.1046 freq=200 ib_split=1.442n ib_stacked=3.46n
 Vdd vdd 0 {vdd}
 Vcm cm 0 {vcm}
 Vd d 0 sin(0 {peak} {freq})
@@ -13,13 +16,13 @@ Ep inp cm d 0 0.5
 En inn cm d 0 -0.5
 
 * chosen cell
-B1 vdd b1 i = ib_triplet * (temper + 273.15) / 300.15
+B1 vdd b1 i = ib_gm1l * (temper + 273.15) / 300.15
 X1 inp inn o1 b1 vdd 0 gm_triplet
 V1 cm o1 0
-Bh1 vdd bh1 i = ib_h1 * (temper + 273.15) / 300.15
+Bh1 vdd bh1 i = ib_gm1h * (temper + 273.15) / 300.15
 Xh1 inp inn oh1 bh1 vdd 0 gm_triplet
 Vh1 cm oh1 0
-Bh2 vdd bh2 i = ib_h2 * (temper + 273.15) / 300.15
+Bh2 vdd bh2 i = ib_gm2h * (temper + 273.15) / 300.15
 Xh2 inp inn oh2 bh2 vdd 0 gm_triplet
 Vh2 cm oh2 0
 

@@ -6,7 +6,10 @@
 * the low-pass current. The chosen cell also runs at the high-pass gm1 and gm2
 * currents.
 
-.param vcm=0.82 ib_triplet=4.991n ib_h1=1.640n ib_h2=0.807n ib_split=1.442n ib_stacked=3.46n
+* vcm and the chosen cell's currents (ib_gm1l, ib_gm1h and ib_gm2h) are read from
+* renlet/sizing/bandpass_params.spice, which the configuration includes ahead of
+* this deck. The other forms' currents are set here.
+.param ib_split=1.442n ib_stacked=3.46n
 Vdd vdd 0 {vdd}
 Vcm cm 0 {vcm}
 Vd d 0 0
@@ -14,20 +17,20 @@ Ep inp cm d 0 0.5
 En inn cm d 0 -0.5
 
 * chosen cell
-B1 vdd b1 i = ib_triplet * (temper + 273.15) / 300.15
+B1 vdd b1 i = ib_gm1l * (temper + 273.15) / 300.15
 X1 inp inn o1 b1 vdd 0 gm_triplet
 V1 cm o1 0
-Bh1 vdd bh1 i = ib_h1 * (temper + 273.15) / 300.15
+Bh1 vdd bh1 i = ib_gm1h * (temper + 273.15) / 300.15
 Xh1 inp inn oh1 bh1 vdd 0 gm_triplet
 Vh1 cm oh1 0
-Bh2 vdd bh2 i = ib_h2 * (temper + 273.15) / 300.15
+Bh2 vdd bh2 i = ib_gm2h * (temper + 273.15) / 300.15
 Xh2 inp inn oh2 bh2 vdd 0 gm_triplet
 Vh2 cm oh2 0
 
 * plain pair, tail 8/3 of the chosen cell's bias
 XP1 p1 inp tp 0 sky130_fd_pr__nfet_01v8 W=2 L=8 mult=2 m=2
 XP2 p2 inn tp 0 sky130_fd_pr__nfet_01v8 W=2 L=8 mult=2 m=2
-Bt tp 0 i = 8 / 3 * ib_triplet * (temper + 273.15) / 300.15
+Bt tp 0 i = 8 / 3 * ib_gm1l * (temper + 273.15) / 300.15
 Vp1 vdd p1 0
 Vp2 vdd p2 0
 

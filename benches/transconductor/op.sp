@@ -7,7 +7,10 @@
 * high-pass gm1 and gm2 currents (x4 and x5). The supply current is taken with
 * everything at vcm, bias included, from a 0 V source on each cell's vdd.
 
-.param vcm=0.82 peak=0.170 ib_triplet=4.991n ib_h1=1.640n ib_h2=0.807n ib_split=1.442n ib_stacked=3.46n
+* vcm and the chosen cell's currents (ib_gm1l, ib_gm1h and ib_gm2h) are read from
+* renlet/sizing/bandpass_params.spice, which the configuration includes ahead of
+* this deck. The other forms' currents are set here.
+.param peak=0.170 ib_split=1.442n ib_stacked=3.46n
 Vdd vdd 0 {vdd}
 
 .subckt case vdd params: p=0 n=0 o=0
@@ -15,7 +18,7 @@ Vp inp 0 {vcm + p * peak}
 Vn inn 0 {vcm + n * peak}
 Vo out 0 {vcm + o * peak}
 Vs1 vdd1 vdd 0
-B1 vdd1 b1 i = ib_triplet * (temper + 273.15) / 300.15
+B1 vdd1 b1 i = ib_gm1l * (temper + 273.15) / 300.15
 X1 inp inn out b1 vdd1 0 gm_triplet
 Vs2 vdd2 vdd 0
 B2 vdd2 b2 i = ib_split * (temper + 273.15) / 300.15
@@ -24,10 +27,10 @@ Vs3 vdd3 vdd 0
 B3 vdd3 b3 i = ib_stacked * (temper + 273.15) / 300.15
 X3 inp inn out b3 vdd3 0 gm_stacked
 Vs4 vdd4 vdd 0
-B4 vdd4 b4 i = ib_h1 * (temper + 273.15) / 300.15
+B4 vdd4 b4 i = ib_gm1h * (temper + 273.15) / 300.15
 X4 inp inn out b4 vdd4 0 gm_triplet
 Vs5 vdd5 vdd 0
-B5 vdd5 b5 i = ib_h2 * (temper + 273.15) / 300.15
+B5 vdd5 b5 i = ib_gm2h * (temper + 273.15) / 300.15
 X5 inp inn out b5 vdd5 0 gm_triplet
 .ends case
 

@@ -5,23 +5,26 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from ..primitives.mos import FingeredMos
+from ..sizing import params
 from ..units import GridError, UnitError
 from .transconductor import Netlist, nfet, pfet
 
-# Reference current at 27 C, fed into ibias
-REFERENCE = 10.0e-9
+# The study's reference and output currents at 27 C, the reference fed into ibias
+STUDY = params.read()
+REFERENCE = STUDY.reference
 
-# Each output, the cell that it feeds and its current at 27 C
-OUTPUTS = {
-    "gm1l": ("low-pass gm1", 4.991e-9),
-    "gm2la": ("low-pass gm2, first cell", 4.991e-9),
-    "gm2lb": ("low-pass gm2, second cell", 4.991e-9),
-    "gm1h": ("high-pass gm1", 1.640e-9),
-    "gm2h": ("high-pass gm2", 0.807e-9),
-    "flp": ("low-pass follower", 136.383e-9),
-    "fhp": ("high-pass follower", 3.852e-9),
-    "fout": ("output buffer", 80.883e-9),
+# Each output and the cell that it feeds
+CELLS = {
+    "gm1l": "low-pass gm1",
+    "gm2la": "low-pass gm2, first cell",
+    "gm2lb": "low-pass gm2, second cell",
+    "gm1h": "high-pass gm1",
+    "gm2h": "high-pass gm2",
+    "flp": "low-pass follower",
+    "fhp": "high-pass follower",
+    "fout": "output buffer",
 }
+OUTPUTS = {output: (cell, STUDY.bias[output]) for output, cell in CELLS.items()}
 
 
 def ratio(output: str) -> float:

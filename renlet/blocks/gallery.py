@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from ..emit import spice
+from .bandpass import EmgBandpass
 from .bias import BiasBranches
 from .follower import FOLLOWERS
 from .transconductor import OffsetTriplet, SplitTail, Stacked
@@ -21,6 +22,7 @@ GROUPS = {
     "transconductor": TRANSCONDUCTORS,
     "follower": FOLLOWERS,
     "bias": [BiasBranches()],
+    "bandpass": [EmgBandpass()],
 }
 
 
