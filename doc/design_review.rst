@@ -1,7 +1,7 @@
 Review table
 ============
 
-Each finding of the design review of the architecture has one row here, from the first review (R1 to R9), the second review (S1 to S3), the probes and third review (P1, P2 and F1 to F5), the probes of the transconductor (P3 and P4), the probes of the landed cells (Q1 to Q5) and the fourth review (G1 to G6). Severity is high where the fault would let a block that misses its specification sign off, medium where a row would fail late and low otherwise, and a row stays open until the step of the plan named in its last column has landed.
+Each finding of the design review of the architecture has one row here, from the first review (R1 to R9), the second review (S1 to S3), the probes and third review (P1, P2 and F1 to F5), the probes of the transconductor (P3 and P4), the probes of the landed cells (Q1 to Q5), the fourth review (G1 to G6), the probes of the bias branches and followers (J1 to J6), the fifth review (V1 to V5) and the band-pass deck written for the review (W1 to W3). Severity is high where the fault would let a block that misses its specification sign off, medium where a row would fail late and low otherwise, and a row stays open until the step of the plan named in its last column has landed.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ Each finding of the design review of the architecture has one row here, from the
      - A cell with -50 dB of HD3 at 100 mV needs a linear range of 0.51 V and has a noise excess of 10 to 20, which gives 210 uV to 320 uV of output noise against 150 uV and 47 dB of dynamic range against the 50 dB row.
      - medium
      - Linearity is set from the filter, with a linear range near 0.25 V. The filter must reach -46 dB at 200 mVpp and 1 % THD at 290 mVpp or more, the capacitors are doubled to 56 pF, and noise is budgeted as 2nL times a resistor's.
-     - Covered for the sizing by ``tests/test_sizing_spice.py::test_resistor_cascade_noise_against_ngspice`` and ``test_hd3_against_transient``, and ``tests/test_sizing.py::test_noise_budget`` and ``test_thd_target``. The band-pass bench's dr and thd rows (step 7) are open.
+     - Covered for the sizing by ``tests/test_sizing_spice.py::test_resistor_cascade_noise_against_ngspice`` and ``test_hd3_against_transient``, and ``tests/test_sizing.py::test_noise_budget`` and ``test_thd_target``. In ``signoff run signoff/bandpass.toml`` on 2026-12-25 at step 7b the dr row was met on the schematic with 55.18 dB at worst (fs_70), from 104.8 uV to 123.1 uV of output noise and a swing at 1 % THD of 192.7 mVpp to 204.5 mVpp, which falls short of the 290 mVpp of the fix. The thd row missed with -39.62 dB at fs_0 (7 of 11 corners) and -39.29 dB over 40 samples (26 of them), and HD2 sets it (W1). ``tests/test_bandpass_methods.py::test_thd_method`` holds THD, HD2 and HD3 against a source with known quadratic and cubic terms, and the dr bench's noise is held against kT/C shaped by a 300 Hz corner in the same file. The thd rows (steps 7c and 8, see W1) and the layout's rows are open.
    * - R4, output conductance eats the midband gain
      - nfet_01v8 at L = 4 um and 10 nA has an Early voltage of 8 V to 10 V, so with a 0.51 V linear range gm/go is about 26, the midband gain is -1.61 dB against -1.5 dB and f_high moves to 1335 Hz.
      - medium
@@ -51,7 +51,7 @@ Each finding of the design review of the architecture has one row here, from the
      - The plan's figures give about 76 CPU minutes for the band-pass benches (44 of them in the 1 % THD search) and about 15 for faults and re-extraction, which with DRC, LVS, the gallery and the tests comes to 58 to 70 minutes on 2 cores.
      - low
      - The 1 % THD search is seeded from the THD at 200 mVpp and confirmed by at most 3 transients, a THD transient settles for a counted 8 ms and measures 4 periods, and CI is budgeted at 90 CPU minutes.
-     - ``.ci/run`` timed under ``taskset -c 0,1`` at steps 7 and 10 must stay within 45 minutes. The figures for steps 2, 3 and 5 (2 min 52 s on 2 cores at step 5) are given in Renlet, section CI. Open.
+     - ``.ci/run`` is timed under ``taskset -c 0,1`` at steps 1, 7b, 9, 13 and 14 (V4) and must stay within 45 minutes. At step 7b the whole band-pass sign-off took 22 CPU minutes (4 min 2 s on 6 cores) in ``signoff run signoff/bandpass.toml`` on 2026-12-25, against about 76 CPU minutes in the plan's figures, with every bench starting from a stored operating point (W3) and a 1 % search of at most 5 transients (G4). The 2-core time of step 7b is given in Renlet, section CI, beside those of the earlier steps. The timed runs at steps 9, 13 and 14 are open.
    * - R9, three steps were larger than one issue
      - The whole band-pass layout (about 270 MIM units, five transconductors, the followers, the bias and the rings) with its DRC and LVS iterations and a 20-minute sign-off, or five faults with the crossings and 200 samples, cannot fit in three hours.
      - low
@@ -66,12 +66,12 @@ Each finding of the design review of the architecture has one row here, from the
      - Stacking cap_high, gm 4 % low and mismatch 3 % low put the upper corner at 961.5 Hz against 960 Hz, and a reference only 2 % low takes it to 942 Hz with every bench green, because every bench feeds an exact PTAT current.
      - high
      - ibias is rated at +-2 % untrimmed and the AC bench runs at both ends of that rating. The bias trim DAC must span -14.4 % to +15.9 % of nominal current in steps of 2 % or finer, and the shares are those of F4.
-     - Covered for the sizing by ``tests/test_sizing.py::test_stacked_edges`` and ``test_stacked_edge_just_past_fails``. The AC bench at ibias -2 % and +2 % (step 7) is open, with the pending rows bandpass:ibias_accuracy and renlet:trim_dac.
+     - Covered for the sizing by ``tests/test_sizing.py::test_stacked_edges`` and ``test_stacked_edge_just_past_fails``. At step 7b the band-pass load bench runs ibias at 0.98 and 1.02 in rows of the project's own (``signoff/bandpass.own.toml``), and in ``signoff run signoff/bandpass.toml`` on 2026-12-25 f_low came to 179.17 Hz to 182.67 Hz at 0.98 and 186.50 Hz to 190.11 Hz at 1.02 over the 11 corners, and f_high to 1111.9 Hz to 1136.8 Hz and 1154.9 Hz to 1181.3 Hz, all inside their windows. ``tests/test_bandpass_methods.py::test_ac_method_follows_ibias`` checks those cases on a stand-in whose gm follows ibias. Because the corners sit below the study's (W2), a run of the ac and load benches outside CI at the crossings on 2026-12-25 put f_low at 158.50 Hz (fs_0) and 158.67 Hz (ss_0) with cap high and ibias 2 % low, under 160 Hz. The recentring belongs to step 8 and the full crossing study to step 15, with the pending rows renlet:bandpass_crossing_cap_high, renlet:bandpass_study_corners and renlet:trim_dac. Open.
    * - S3, the load on vout was never defined
      - A follower of 0.19 uS meets 30 kHz into the 1 pF inside the block, but into a 20 pF ADC input its bandwidth falls to about 1.4 kHz, which inside the high-pass loop drops the midband gain to about -2.1 dB (arithmetic, not simulated).
      - high
      - vout is rated into at most 20 pF in parallel with at least 10 MOhm to vcm, every band-pass bench carries that load, and the output buffer of F2 is sized for 3.77 uS (30 kHz into 20 pF).
-     - The band-pass benches with the rated load and the buffer's gain-bandwidth into 20 pF (step 7). Open, with the pending row bandpass:vout_load.
+     - At step 7b every band-pass bench loads vout with 20 pF in parallel with 10 MOhm to vcm. In ``signoff run signoff/bandpass.toml`` on 2026-12-25 the load bench also ran vout unloaded, with 20 pF alone and with 10 MOhm alone, and load_shift_pct, the largest move of either corner from the rated case, was 0.0305 % to 0.0321 % over the 11 corners against the project's row of 0.5 %. The rated 10 MOhm costs about 0.2 dB of gain. In ``signoff run signoff/follower.toml`` on 2026-12-25 buffer_out reached 31.85 kHz of gain-bandwidth into 21 pF at worst (fs_0_1v62), read by the bench method that J1 and V1 replace at step 8. The buffer by double injection (step 8) and the rows on the extracted band-pass (step 13) are open.
    * - P1, gm under PTAT holds only deep in weak inversion
      - nfet_01v8 gm moves 1.9 % over the 11 corners at W/L 2/8 and 100 nA and stays within 0.5 % only at 10/2 or at 4/4 and 10 nA, while pfet gm moves by 1.6 to 20.4 points with size and current.
      - medium
@@ -101,7 +101,7 @@ Each finding of the design review of the architecture has one row here, from the
      - With the output follower inside the high-pass loop, the four rated load cases (none, 20 pF, 10 MOhm and both) moved f_low from 193.8 Hz to 199.1 Hz (2.7 %) with no share in the budget, and 0.26 uA gave 3.3 uS rather than 3.77 uS.
      - high
      - vout is driven by a separate buffer outside every loop with about 0.30 uA of tail current, and the AC bench runs all four load cases.
-     - Covered for the sizing by ``tests/test_sizing.py::test_output_buffer_outside_loops``. The four load cases of the band-pass AC bench (step 7) are open.
+     - Covered for the sizing by ``tests/test_sizing.py::test_output_buffer_outside_loops``. In ``signoff run signoff/bandpass.toml`` on 2026-12-25 at step 7b the load bench ran the four load cases, and the corners moved by 0.0305 % to 0.0321 % (load_shift_pct) over the 11 corners against the project's row of 0.5 %. ``tests/test_bandpass_methods.py::test_ac_method_load_shift`` checks the figure on stand-ins in which either corner moves more. The rows on the extracted band-pass (step 13) are open.
    * - F3, the mirror error left out the second device
      - A 200-sample run of 4/4 mirror branches at 10 nA gave 3.0 % and 2.9 % with a correlation of 0.47, and at the plan's 1 % per branch the corners' 3 sigma is 2.8 %.
      - medium
@@ -111,7 +111,7 @@ Each finding of the design review of the architecture has one row here, from the
      - At cap_high f_low = 195 x 0.98 x 0.98 x 0.97 / 1.136 = 159.9 Hz, under 160 Hz, because the plan had divided the shares where they multiply.
      - high
      - Shares of +-2 % for the reference, +-1 % for gm and +-2.5 % for mismatch and parasitics, multiplied, centre the corners at 195.3 Hz and 1172 Hz with 1.6 % of margin at every edge.
-     - Covered for the sizing by ``tests/test_sizing.py::test_stacked_edges``, with a case just past each of the four stacked edges in ``test_stacked_edge_just_past_fails``. The AC bench at ibias -2 % and +2 % (step 7) and the crossing study (step 12) are open.
+     - Covered for the sizing by ``tests/test_sizing.py::test_stacked_edges``, with a case just past each of the four stacked edges in ``test_stacked_edge_just_past_fails``. The band-pass at ibias -2 % and +2 % landed at step 7b (S2). The crossing study (step 15) is open.
    * - F5, narrower degeneration devices do not linearise more
      - With 4/4 inputs and a 20 nA tail, degeneration devices from 4/4 down to 0.42/8 compress 10 % at 60 mV to 68 mV against 28 mV for a plain pair, a factor of 2.1 to 2.4, which by the plan's scaling gives about -42 dB of filter THD at 200 mVpp against the -46 dB target.
      - medium
@@ -136,7 +136,7 @@ Each finding of the design review of the architecture has one row here, from the
      - On the binned models at tt_27 and 104.6 mV peak, the HD2 of gm_triplet rises from -56.6 dB at 100 Hz to -36.8 dB at 1 kHz and its HD3 from -46.6 dB at 200 Hz to -41.5 dB at 1 kHz, while the band-pass THD is measured at 490 Hz.
      - medium
      - The cell's HD2 and HD3 are also measured at 490 Hz and 1.2 kHz, and the band-pass THD row decides.
-     - The band-pass thd bench at 11 corners and 40 samples (step 7b) and the cell's HD2 and HD3 at 490 Hz and 1.2 kHz (step 7c). Open.
+     - In ``signoff run signoff/bandpass.toml`` on 2026-12-25 at step 7b the band-pass THD was measured at 490 Hz at 11 corners and 40 samples, and it missed with -39.62 dB at fs_0 and -39.29 dB over the samples, with HD2 setting it (W1). The cell's HD2 and HD3 at 490 Hz and 1.2 kHz (step 7c) are open.
    * - Q5, the planted fault has no target
      - The specification shorts a degeneration device and expects THD to fail, but gm_triplet linearises by offset pairs alone and holds no device in any source path.
      - medium
@@ -156,12 +156,12 @@ Each finding of the design review of the architecture has one row here, from the
      - The load mirror's pole scales with current, so gm_triplet's devices at 28.4 nS and 14.2 nS fall 3 dB near 5.9 kHz and 3.0 kHz at tt_27. With each cell's own bandwidth a cascade model moves f_low by +1.6 % and f_high by -1.6 %, which is the whole margin.
      - high
      - Each cell is benched at its own current, its devices are scaled for the bandwidth, and the network carries what remains.
-     - At step 7a the transconductor benches run the cell at the three currents of the band-pass (4.991 nA, 1.640 nA and 0.807 nA of bias for 86.83 nS, 29.31 nS and 14.65 nS), with rows of the project's own in ``signoff/transconductor.own.toml``. The sizing study puts each cell's input capacitance and gm bandwidth into its network, recentres the sections and prints what they cost. The band-pass ac rows (step 7b) are open.
+     - At step 7a the transconductor benches run the cell at the three currents of the band-pass (4.991 nA, 1.640 nA and 0.807 nA of bias for 86.83 nS, 29.31 nS and 14.65 nS), with rows of the project's own in ``signoff/transconductor.own.toml``. The sizing study puts each cell's input capacitance and gm bandwidth into its network, recentres the sections and prints what they cost. In ``signoff run signoff/bandpass.toml`` on 2026-12-25 at step 7b, with every cell at its own current, the band-pass ac rows were met on the schematic. The gain was -1.307 dB at worst (ss_70) and -1.319 dB over 40 samples, f_low 182.84 Hz (fs_0) to 186.40 Hz and 181.56 Hz to 187.34 Hz over the samples, and f_high 1133.3 Hz (fs_0) to 1159.0 Hz and 1126.3 Hz to 1163.4 Hz over the samples. ``tests/test_bandpass_methods.py::test_ac_method_second_order`` and ``test_ac_method_fails_without_a_lower_corner`` hold the corner method. The corners sit below the study's (W2, step 8), and the layout's rows are open.
    * - G4, the headroom row took too small a swing
      - The low-pass nodes swing 1/0.864 of the output, which is 168 mV peak at 290 mVpp, while the headroom row took vcm +- 145 mV. At vcm 0.87 V the triplet's device b1 keeps 104.5 mV at sf_0 and 1.62 V while its tails keep 291.6 mV. The 1 % THD search, predicted from the cubic term, would start far past clipping.
      - medium
      - Headroom rows take vcm +- 170 mV and vcm is centred on the chosen cell's window. The 1 % search starts at the smaller of its prediction and 290 mVpp and bisects by count, with at most 5 transients.
-     - At step 7a the locked headroom row takes vcm +- 170 mV and ``benches/transconductor/op.sp`` follows it. The dr bench's 1 % search and its method check (step 7b) are open.
+     - At step 7a the locked headroom row takes vcm +- 170 mV and ``benches/transconductor/op.sp`` follows it. At step 7b the band-pass dr bench's 1 % search starts at the smaller of its prediction and 290 mVpp, bisects by count with at most 5 transients and stops when its bracket is within 2 %. ``tests/test_bandpass_methods.py`` checks it on cubic sources with 1 % at 150, 250 and 400 mVpp (``test_dr_method_cubic``), on a quadratic source and a hard clip (``test_dr_method_quadratic`` and ``test_dr_method_clip``), and on a linear source that cannot bracket and prints no dr_db (``test_dr_method_fails_without_a_bracket``). The same file checks every other band-pass bench on stand-in cells with hand answers, PSRR in both senses and the supply current included. In ``signoff run signoff/bandpass.toml`` on 2026-12-25 the search found 1 % at 192.7 mVpp to 204.5 mVpp over the 11 corners, and the dr row was met with 55.18 dB at worst (fs_70).
    * - G5, the MIM site cannot reach the rule limit
      - Each top plate drops through a met3 pad that keeps 1.34 um from every plate (capm.11), and no via2 may come within 0.1 um of a plate, so a site takes at least 151.3 um2 and the arrays about 58,000 um2 rather than the 52,000 um2 of Q1.
      - medium
@@ -172,3 +172,73 @@ Each finding of the design review of the architecture has one row here, from the
      - medium
      - The sizing study carries the width factor and prefers a shared gate line.
      - At step 7a ``renlet/sizing/mismatch.py`` carries the kit's width factor for the threshold shift of nfet_01v8, and ``tests/test_sizing_mismatch.py`` holds it with the same 200-sample runs as Q2. The binned set's misses of the weak-inversion branches are listed in signoff/pending.
+   * - J1, the follower's loop gain was read from the wrong input
+     - The follower ac bench drives inp and feeds inn from an ideal buffered copy of out, so it reads the gain from inp. With a series injection in the closed loop, follower_hp gives 30.30 kHz and 83.5 degrees at fs_0 and 1.62 V against the bench's 30.92 kHz and 74.6 degrees, and with its input at vcm - 170 mV it falls to 29.71 kHz, under the 30 kHz row, at six corners.
+     - high
+     - Loop gain is measured in the closed loop at vcm and at vcm +- 170 mV by double injection (V1), and the method check holds an amplifier whose inn carries part of the load.
+     - Nothing of it has landed. The follower ac bench by double injection and its method check (step 8) are open.
+   * - J2, ladder counts were tuned on ngspice's gmin
+     - A 208-level pfet ladder at 0.8 nA conducts 4.8 % above the series rule at the default gmin of 1 pS and 0.7 % above it at 1e-15, so the unit count of gm2h leans on a simulator term. The gm over go of the high-pass gm2 cell reads 99.2 at the default and 121 at 1e-15.
+     - high
+     - Every configuration sets gmin = 1e-15 and gives its reason, and no count or size is tuned on the default.
+     - ``signoff/bandpass.toml`` already simulates with gmin = 1e-15 at step 7b, and its corners show the ladders' shortfall. At tt_27 the ac bench gives 184.5 Hz and 1146.3 Hz at 1e-15 against 192.6 Hz and 1154.6 Hz at ngspice's default, in runs outside the configuration on 2026-12-25 (W2). The other configurations at gmin = 1e-15, the recount of the ladders and a test of one long ladder against the series rule (step 8) are open, with the pending row renlet:bias_gm2h_ladder.
+   * - J3, the midband gain budget is spent
+     - The study's network gives -1.52 dB at nominal, -1.66 dB at the worse stacked corner and -1.63 dB with the cells' poles at tt_27, against -1.5 dB. The input capacitance alone costs 1.08 dB at the high-pass's floating capacitors, and the peaking of the slow cells gives back 0.83 dB that moves with the corner.
+     - medium
+     - The target is -1.0 dB at nominal and -1.25 dB at the stacked corners with both pole sets. The buffer goes to 100 kOhm, stacked MIM units allow larger capacitors, and the next transconductor is judged on its input capacitance as well as its mismatch.
+     - In ``signoff run signoff/bandpass.toml`` on 2026-12-25 at step 7b the schematic's gain was -1.307 dB at worst (ss_70) and -1.319 dB over 40 samples, met, against the study's -1.52 dB. The -1.0 dB and -1.25 dB target in the sizing study and the buffer at 100 kOhm (step 8) and the stacked units (step 11) are open.
+   * - J4, the bias ladders do not fit as contacted fingers
+     - The bias branches forecast 31,705 um2 against 5,000 um2 for 3,811 um2 of gate, because each 0.42/10 finger takes 31.0 um2. A folded series stack takes 8.3 um2 a level, was clean in both DRC decks and matched in LVS gate by gate, and brings the cell to about 10,400 um2.
+     - medium
+     - The folded series stack becomes a primitive, the bias budget is 11,000 um2, and no budget gives 5,000 um2 to 3,811 um2 of gate.
+     - Nothing of it has landed. The stack's gallery cells in ``signoff/primitives.toml`` and the bias cell's layout with its area row (step 10) are open, with the pending row renlet:area_forecast.
+   * - J5, the bias cell misses on the binned set
+     - Over 200 samples (seeds 7001 to 7200) on the binned models, fout errs by 0.614 % at 1 sigma against 0.6 %, and every branch runs 15 % to 22 % above the study's prediction (0.49 % to 0.61 % against 0.40 % to 0.51 %).
+     - medium
+     - The binned set stays a crossing, the miss is listed with its figure, and the study's prediction is held against a 200-sample run of the cell itself.
+     - Nothing of it has landed. The bias cell on the binned set outside CI (step 8) and the crossing study (step 15) are open, with the pending row renlet:bias_binned.
+   * - J6, gm_mc misses on new samples too
+     - Over samples 41 to 200 at tt_27 the gm of gm_triplet gives -2.57 % to +2.49 % (mean +- 3 sigma) against +-1.8 %, and over all 200 samples -2.57 % to +2.48 %.
+     - low
+     - The next transconductor attempt settles the row or records three attempts.
+     - The transconductor's gm_mc row (step 7c), with the pending row transconductor:spec:gm_mc/schematic. Open.
+   * - V1, a voltage injection alone reads the high-pass follower fast
+     - The follower's output is a high-impedance node that also carries the inn gate. On 100 nS into 1 pF with 0.15 pF on inn (crossover exactly 13.84 kHz), voltage injection reads 16.10 kHz and double injection 13.84 kHz. At fs_0 and 1.62 V follower_hp reads 30.30 kHz by voltage injection and 27.44 kHz by double injection (26.80 kHz at vcm - 170 mV), so it misses 30 kHz at every corner, and a cell upsized to 30 kHz by voltage injection would sign off near 27 kHz.
+     - high
+     - Loop gain is read by double injection only, and the method check holds that amplifier. follower_hp gets about 10 % more tail, and self-cascode loads are dropped, because they cut follower_hp to 24.7 kHz to 25.4 kHz and give follower_lp only about 50.2 dB.
+     - Nothing of it has landed. The follower ac bench by double injection with its method check (step 8) is open.
+   * - V2, a bigger buffer in the same form closes the vcm window
+     - At 1.6 uA of tail the tail of buffer_out keeps 91.9 mV at fs_0 and 1.62 V with the input at vcm - 170 mV, against 100 mV. Its lowest vcm rises to about 0.828 V, which leaves no window around 0.82 V, and its output resistance is 49.6 kOhm to 51.7 kOhm because the pair leaves weak inversion. The supply reaches about 3.2 uA at 70 C.
+     - medium
+     - The buffer's row is 100 kOhm at 490 Hz with a supply of 0.9 uA or less, from a changed form (a wider pair with a larger tail ratio, or a second stage), with its headroom and the vcm window measured again. The supply budget is restated at 2.0 uA at 70 C.
+     - In ``signoff run signoff/bandpass.toml`` on 2026-12-25 at step 7b the rated 10 MOhm costs about 0.2 dB of gain through the present buffer, and idd is 1.365 uA at worst (ff_70). The buffer rows in ``signoff/follower.toml`` and the vcm window probe (step 8) are open.
+   * - V3, gmin set apart from the recount fails the bias cell
+     - With gmin = 1e-15 the bias cell's gm2h output reads -3.78 % to -4.00 % at all 15 corners and gm1h -1.04 % at ss_0 and 1.62 V against +-1 %, so a configuration that only changes gmin ends in SIGNOFF FAIL. gm2h at -3.9 % moves f_low by about -3.1 %, twice its margin.
+     - medium
+     - The change of gmin and the recount of every ladder tuned on the default land in one step.
+     - ``signoff/bandpass.toml`` already simulates with gmin = 1e-15 (J2), and at tt_27 its corners sit 5.5 % and 2.2 % below the study's (W2). The bias configuration at gmin = 1e-15 with its ladders recounted (step 8) is open.
+   * - V4, the renumbered order left CI untimed where it binds
+     - The plan timed CI at steps 1, 7b and 10, while the extracted band-pass and ``make mc`` land later. The band-pass benches were estimated at 58 to 70 minutes on 2 cores (R8), and the faults were listed after their parts.
+     - low
+     - CI is timed at steps 1, 7b, 9, 13 and 14, each fault lands with its part (the bias-mirror fault with the bias layout at step 10), and the step references of the review are renumbered.
+     - ``.ci/run`` under ``taskset -c 0,1`` at each of those steps. At step 7b the whole band-pass sign-off took 22 CPU minutes (4 min 2 s on 6 cores) in ``signoff run signoff/bandpass.toml`` on 2026-12-25, and the 2-core time of step 7b is given in Renlet, section CI. The timed runs at steps 9, 13 and 14 and the bias-mirror fault (step 10) are open.
+   * - V5, the area table rested on levers that other rows forbid
+     - A transconductor of 7,000 um2 needs its input devices halved, which takes gm_mc from 2.57 % to about 3.6 %. The capacitor scale of 0.9 was banked while the gain row cannot afford it, and met5 routing over the arrays broke the rule that nothing crosses a plate. Without those the forecast with folded stacks is 119,563 um2, and 120,194 um2 with the larger buffer.
+     - medium
+     - The budget rests on stacked MIM units (about 35,000 um2 for the present capacitance), keeps the transconductors at the 8,400 um2 a cell that mismatch needs and the capacitor scale out of the baseline, and keeps everything but a plate's own strap off the plates.
+     - Nothing of it has landed. The sizing study's forecast with stacked units (step 8), the stacked array in the gallery (step 11) and the band-pass area row (step 13) are open, with the pending rows renlet:area_forecast and bandpass:spec:area.
+   * - W1, the THD budget left out HD2
+     - At 104.6 mV peak and 200 Hz the HD2 of gm_triplet is -38.4 dB with a balanced drive and -37.2 dB wired as in the band-pass, against an HD3 of -41.5 dB. The review deck's THD at 200 mVpp was dominated by HD2 and close to the -40 dB row, and the cell's hd3 bench projects only the first and third harmonics.
+     - medium
+     - The THD budget carries HD2 and HD3 of every cell, the cell's HD2 is a row of its own, and the band-pass thd bench prints HD2 and HD3 beside THD (Renlet architecture, section Distortion).
+     - At step 7b the band-pass thd bench prints thd.hd2_db and thd.hd3_db beside THD as measured rows, and ``tests/test_bandpass_methods.py::test_thd_method`` holds all three on a source with known quadratic and cubic terms. In ``signoff run signoff/bandpass.toml`` on 2026-12-25 THD missed at 7 of 11 corners (-39.62 dB at fs_0) and in 26 of 40 samples (-39.29 dB), and HD2 sets it, with -40.04 dB to -40.36 dB against an HD3 of -48.6 dB to -58.3 dB. The miss stands in the pending rows bandpass:spec:thd/schematic and bandpass:spec:thd_mc/schematic. The cell's HD2 row (step 7c) and the study's THD budget with HD2 (step 8) are open.
+   * - W2, the study's corners run high against the circuit
+     - The review deck's corners came out about 1.4 % below the study's at tt_27, and the same shift at the stacked edges would leave them about 0.2 % inside 160 Hz and 960 Hz. The study leaves out the followers' input capacitance, and its cell table was measured at vcm 0.87 V, where gm is about 0.5 % higher than at 0.82 V.
+     - high
+     - The study's corners and gain are held against the band-pass schematic, and a difference over 0.5 % or 0.1 dB is traced and carried into the network.
+     - At step 7b runs of the band-pass ac bench at tt_27 outside the configuration on 2026-12-25 put the corners at 184.5 Hz and 1146.3 Hz with gmin 1e-15 (-5.5 % and -2.2 % from the study's 195.3 Hz and 1171.8 Hz) and at 192.6 Hz and 1154.6 Hz with ngspice's default gmin (-1.4 % and -1.5 %), and the gain at -1.277 dB against the study's -1.52 dB. Over the 40 samples of ``signoff run signoff/bandpass.toml`` on the same day the corners spread by 0.90 % and 0.89 % at 1 sigma, 2.7 % at 3 sigma, against the study's 2.5 % share for mismatch and parasitics together. Both stand in the pending rows renlet:bandpass_study_corners and renlet:bandpass_mismatch_share, and carrying them into the study's network (step 8) is open.
+   * - W3, the band-pass benches would take the whole CI budget
+     - On one thread the review deck took 22 s for .op (15 s of it gmin stepping), 19 s for .ac, 46 s for the THD transient and 16.5 s for .noise, so the locked rows would cost about 108 CPU minutes on the schematic alone.
+     - low
+     - Every band-pass bench starts from a stored operating point, the transient step is set by count, and the 1 % search starts from its prediction.
+     - At step 7b every band-pass bench starts from ``benches/bandpass/emg_bandpass.nodeset``, which ``python -m renlet.blocks.nodeset`` generates, and an operating point at tt_27 takes 1.3 s on one thread against 15 s of gmin stepping without it. The THD transient runs at 128 steps a period, set by a convergence run at tt_27 that read -39.97 dB at 64 steps, -39.82 dB at 128 and -39.83 dB at 256, and the 1 % search takes at most 5 transients. The whole band-pass sign-off took 22 CPU minutes (4 min 2 s on 6 cores) in ``signoff run signoff/bandpass.toml`` on 2026-12-25, and the 2-core time of step 7b is given in Renlet, section CI. The timed runs at steps 13 and 14 are open.

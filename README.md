@@ -1,8 +1,8 @@
 # Renlet
 
-Renlet is a Python library of typed layout primitives for the SKY130 1.8 V devices nfet_01v8, pfet_01v8 and cap_mim_m3_1. One typed description of a cell gives its SPICE subcircuit, its GDS layout (drawn with gdstk) and its LEF abstract. The first product block is `emg_bandpass`, a gm-C band-pass from 200 Hz to 1200 Hz for surface EMG in a prosthesis, described in [emg_bandpass](doc/emg_bandpass.md). It is not built yet.
+Renlet is a Python library of typed layout primitives for the SKY130 1.8 V devices nfet_01v8, pfet_01v8 and cap_mim_m3_1. One typed description of a cell gives its SPICE subcircuit, its GDS layout (drawn with gdstk) and its LEF abstract. The first product block is `emg_bandpass`, a gm-C band-pass from 200 Hz to 1200 Hz for surface EMG in a prosthesis, described in [emg_bandpass](doc/emg_bandpass.md). It exists as a schematic, measured against every row of its specification, and has no layout yet.
 
-What exists today is the foundation: typed units, the sky130 layer map and design rules, the three emitters, the primitives (the fingered transistor, the guard ring, the ratioed mirror, the common-centroid differential pair and the common-centroid MIM array) with their signed-off gallery, the ring closure and centroid checks, the transconductor's schematic with its benches, and the band-pass sizing study, whose report is [Band-pass sizing](doc/sizing.md).
+What exists today is the foundation: typed units, the sky130 layer map and design rules, the three emitters, the primitives (the fingered transistor, the guard ring, the ratioed mirror, the common-centroid differential pair and the common-centroid MIM array) with their signed-off gallery, the ring closure and centroid checks, the schematics of the transconductor, the followers, the output buffer, the bias branches and the band-pass with their benches, and the band-pass sizing study, whose report is [Band-pass sizing](doc/sizing.md).
 
 ## Set-up
 
@@ -15,7 +15,7 @@ You need two commands.
 
 `make views` writes build/primitives/CELL.gds, .lef and .spice for every gallery cell, with build/primitives/layout_checks.json, which declares each cell's guard rings. `make check-layout` runs the layout checks on the cells that the manifest declares, and `make signoff` runs `signoff run` on each configuration and prints signoff/pending.
 
-The environment is a venv made from python3 (3.11), with gdstk, numpy, sympy, klayout and pytest from PyPI. matplotlib, which the plan also names, is left out until a plot needs it.
+The environment is a venv made from python3 (3.11), with gdstk, numpy, sympy, klayout, matplotlib and pytest from PyPI. matplotlib draws the band-pass gain plot of doc/emg_bandpass.md.
 
 ## Tools the project needs
 
@@ -168,15 +168,23 @@ Two [[fault]] entries rebuild the views from a patched copy and expect `make che
 
 ## The transconductor
 
-The first block is the linearised nfet transconductor, an offset-pair triplet in renlet/blocks/transconductor.py, with the split-tail and stacked forms described beside it. Its page is [Transconductor](doc/transconductor.md). `make views` writes the three schematics to build/transconductor, and the committed copies in views/transconductor are held equal to them by a `[[rebuilt]]` entry. The benches in benches/transconductor run the cell at the three bias currents of the band-pass (4.991 nA, 1.640 nA and 0.807 nA at 27 C, from the sizing study) with vcm at 0.82 V. signoff/transconductor.toml holds them over 15 corners and 40 mismatch samples to the locked limits in signoff/transconductor.limits.toml, and to the project's own rows for the high-pass currents and the rival forms in signoff/transconductor.own.toml. The cell has no layout yet, so its rows are held on the schematic and its layout items are pending.
+The first block is the linearised nfet transconductor, an offset-pair triplet in renlet/blocks/transconductor.py, with the split-tail and stacked forms described beside it. Its page is [Transconductor](doc/transconductor.md). `make views` writes the three schematics to build/transconductor, and the committed copies in views/transconductor are held equal to them by a `[[rebuilt]]` entry. The benches in benches/transconductor run the cell at the three bias currents of the band-pass with the band-pass's vcm, both read from the sizing study's parameter file (see The sizing study). signoff/transconductor.toml holds them over 15 corners and 40 mismatch samples to the locked limits in signoff/transconductor.limits.toml, and to the project's own rows for the high-pass currents and the rival forms in signoff/transconductor.own.toml. The cell has no layout yet, so its rows are held on the schematic and its layout items are pending.
 
 ## The followers
 
-The low-pass follower, the high-pass follower and the output buffer are five-transistor OTAs with nfet inputs in renlet/blocks/follower.py, used in unity gain. Their page is [Followers](doc/follower.md). `make views` writes their schematics to build/follower, and a `[[rebuilt]]` entry holds the committed copies in views/follower equal to them. signoff/follower.toml runs the benches in benches/follower over 15 corners and 40 mismatch samples against signoff/follower.limits.toml, the project's own limits from the sizing study. The cells have no layout yet.
+The low-pass follower, the high-pass follower and the output buffer are five-transistor OTAs with nfet inputs in renlet/blocks/follower.py, used in unity gain. Their page is [Followers](doc/follower.md). `make views` writes their schematics to build/follower, and a `[[rebuilt]]` entry holds the committed copies in views/follower equal to them. signoff/follower.toml runs the benches in benches/follower over 15 corners and 40 mismatch samples against signoff/follower.limits.toml, the project's own limits from the sizing study, with vcm and each cell's bias current from the study's parameter file. The cells have no layout yet.
 
 ## The bias branches
 
-`bias_branches` in renlet/blocks/bias.py copies the PTAT reference on ibias into every cell's bias pin: an nfet reference, one nfet branch into a pfet master diode, and eight pfet outputs on its gate line, each a series ladder of identical units near strong inversion. Its page is [Bias branches](doc/bias.md). `make views` writes build/bias/bias_branches.spice, a `[[rebuilt]]` entry holds views/bias equal to it, and signoff/bias.toml runs benches/bias over 15 corners and 40 mismatch samples with the project's own limits in signoff/bias.limits.toml. The cell has no layout yet, so its rows are held on the schematic.
+`bias_branches` in renlet/blocks/bias.py copies the PTAT reference on ibias into every cell's bias pin: an nfet reference, one nfet branch into a pfet master diode, and eight pfet outputs on its gate line, each a series ladder of identical units near strong inversion. Its page is [Bias branches](doc/bias.md). `make views` writes build/bias/bias_branches.spice, a `[[rebuilt]]` entry holds views/bias equal to it, and signoff/bias.toml runs benches/bias over 15 corners and 40 mismatch samples with the project's own limits in signoff/bias.limits.toml. The reference current and every output's design current come from the study's parameter file, in the description (renlet/blocks/bias.py) and in the benches alike. The cell has no layout yet, so its rows are held on the schematic.
+
+## The band-pass
+
+`EmgBandpass` in renlet/blocks/bandpass.py places the low-pass (gm1, the two gm2 cells, C1, C2 and its follower), the high-pass (C1, C2, gm1, gm2 and its follower), the output buffer and the bias branches, with the ports vdd, vss, ibias, vcm, vin and vout. The five transconductors are gm_triplet at the study's currents, and the capacitors are the two MIM arrays that the layout will draw, mim_89to32_w10_l10 and mim_78to78_w10_l10, with their dummies on vss. Its page is [emg_bandpass](doc/emg_bandpass.md). `make views` writes build/bandpass/emg_bandpass.spice, which holds the subcircuit of every cell it places, and then `python -m renlet.blocks.nodeset` solves the benches' circuit once at tt_27 and writes build/bandpass/emg_bandpass.nodeset. `[[rebuilt]]` entries hold views/bandpass and benches/bandpass/emg_bandpass.nodeset equal to them.
+
+signoff/bandpass.toml includes the locked signoff/bandpass.limits.toml and the project's own rows in signoff/bandpass.own.toml (the vout load cases, ibias at 0.98 and 1.02, and the harmonics and noise as measured rows), and runs the benches in benches/bandpass (ac, load, thd, dr, op and psrr) over the 11 corners and 40 samples with gmin at 1e-15. Each bench starts from the stored operating point, which the configuration includes together with the study's parameter file. tests/test_bandpass_methods.py checks every method of those benches on stand-in cells with hand-worked answers, and tests/test_bandpass.py checks the description, the parameter file and the stored operating point. The block has no layout yet, so every row is held on the schematic, and the thd rows miss: the figures and what is open are on its page.
+
+`python doc/emg_bandpass_gain.py` redraws doc/emg_bandpass_gain.png from ac sweeps of build/bandpass/emg_bandpass.spice at three corners, one ngspice run each in build/doc/gain.
 
 ## The sizing study
 
@@ -184,11 +192,13 @@ The low-pass follower, the high-pass follower and the output buffer are five-tra
 
 tests/test_sizing.py holds each figure against a hand calculation, and tests/test_sizing_spice.py holds the cascade's corners, its noise, its HD3 and the MIM spread against ngspice runs of the decks in tests/cases. tests/test_sizing_window.py holds the window probe against the transconductor's op bench, and tests/test_sizing_mismatch.py the predicted mismatch of a bias branch against a 200-sample ngspice run on each model set. tests/test_sizing.py::test_report_is_current runs the study and fails while doc/sizing.md differs from what it writes.
 
+The study also writes renlet/sizing/bandpass_params.spice, one `.param` a line: vcm, the PTAT reference I27, the bias current at 27 C of each output of the bias branches, the MIM unit counts of the capacitors, the section transconductances and the nominal corners. It is the one place where these numbers are kept. renlet.sizing.params reads it for the band-pass and bias descriptions, and every configuration that simulates a cell of the band-pass includes it under `[spice]`, so the benches use its names (vcm, iref, ib_gm1l and on) and type none of its values. tests/test_sizing.py::test_parameters_are_current writes a fresh copy from the study to build/sizing/bandpass_params.spice and fails while the committed file differs, and a `[[rebuilt]]` entry of signoff/bandpass.toml holds the two equal, so run `make test` before `make signoff`.
+
 ## CI
 
-`.ci/run` installs make from Debian's packages, checks that the tools above are on the machine, and runs `make test`, `make views`, `make check-layout` on the unpatched cells and then `make signoff`, which signs off signoff/primitives.toml, signoff/transconductor.toml, signoff/follower.toml and signoff/bias.toml. It fails when a layout check fails or a sign-off ends in FAIL or ERROR, and it passes with an empty HOME.
+`.ci/run` installs make from Debian's packages, checks that the tools above are on the machine, and runs `make test`, `make views`, `make check-layout` on the unpatched cells and then `make signoff`, which signs off signoff/primitives.toml, signoff/transconductor.toml, signoff/follower.toml, signoff/bias.toml and signoff/bandpass.toml. It fails when a layout check fails or a sign-off ends in FAIL or ERROR, and it passes with an empty HOME.
 
-The times below come from `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone of main with the locked limits beside it, on an 8-core machine on 2026-12-25. At step 7a the unit tests take about two thirds of it (5 min 22 s on 8 cores, 18 min 1 s on 2), because the sizing study probes the kit and every cell's vcm window at 15 corners and the tests check the window probe against the op bench and the mismatch model against 200-sample runs. The spec check of the follower took 7 s on 8 cores (24 s on 2) and that of the bias branches 92 s (194 s on 2). Step 3 was not timed on 2 cores.
+The times below come from `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone of main with the locked limits beside it, on an 8-core machine on 2026-12-25. At step 7a the unit tests take about two thirds of it (5 min 22 s on 8 cores, 18 min 1 s on 2), because the sizing study probes the kit and every cell's vcm window at 15 corners and the tests check the window probe against the op bench and the mismatch model against 200-sample runs. The spec check of the follower took 7 s on 8 cores (24 s on 2) and that of the bias branches 92 s (194 s on 2). At step 7b the band-pass's spec check took 689 s on 2 cores, which brings a 2-core run to 42 min 10 s against the 45 minutes that CI may take, so a later step that adds simulation to CI must cut counts first. Step 3 was not timed on 2 cores.
 
 | Step of the plan | `.ci/run`, 8 cores | `.ci/run` under `taskset -c 0,1` | `make test` under `taskset -c 0,1` |
 |---|---|---|---|
@@ -197,3 +207,4 @@ The times below come from `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh cl
 | 5, the pair and MIM arrays (the gallery signed off) | 98 s | 2 min 52 s | 112 s |
 | 6, the transconductor's schematic | 2 min 40 s | 6 min 18 s | 120 s |
 | 7a, the bias branches, followers and buffer, and the mended sizing study | 9 min 2 s | 27 min 17 s | 18 min 1 s of pytest |
+| 7b, the band-pass schematic against every row | EIGHT | 42 min 10 s | 18 min 35 s of pytest |
