@@ -5,7 +5,10 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/transconductor.toml signoff/follower.toml signoff/bias.toml signoff/bandpass.toml
 
-.PHONY: all env test views check-layout sizing signoff clean
+# Recorded attempts that are not the product, run by hand because they are slow
+ATTEMPTS := signoff/servo.toml
+
+.PHONY: all env test views check-layout sizing signoff attempts clean
 
 all: env views check-layout signoff
 
@@ -38,6 +41,13 @@ signoff: views
 		signoff run $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+attempts: views
+	@status=0; \
+	for config in $(ATTEMPTS); do \
+		signoff run $$config || status=1; \
+	done; \
 	exit $$status
 
 clean:

@@ -1,7 +1,7 @@
 Review table
 ============
 
-Each finding of the design review of the architecture has one row here, from the first review (R1 to R9), the second review (S1 to S3), the probes and third review (P1, P2 and F1 to F5), the probes of the transconductor (P3 and P4), the probes of the landed cells (Q1 to Q5), the fourth review (G1 to G6), the probes of the bias branches and followers (J1 to J6), the fifth review (V1 to V5) and the band-pass deck written for the review (W1 to W3). Severity is high where the fault would let a block that misses its specification sign off, medium where a row would fail late and low otherwise, and a row stays open until the step of the plan named in its last column has landed.
+Each finding of the design review of the architecture has one row here, from the first review (R1 to R9), the second review (S1 to S3), the probes and third review (P1, P2 and F1 to F5), the probes of the transconductor (P3 and P4), the probes of the landed cells (Q1 to Q5), the fourth review (G1 to G6), the probes of the bias branches and followers (J1 to J6), the fifth review (V1 to V5), the band-pass deck written for the review (W1 to W3) and the review of the servoed triode (K1 to K8). Severity is high where the fault would let a block that misses its specification sign off, medium where a row would fail late and low otherwise, and a row stays open until the step of the plan named in its last column has landed.
 
 .. list-table::
    :header-rows: 1
@@ -136,17 +136,17 @@ Each finding of the design review of the architecture has one row here, from the
      - On the binned models at tt_27 and 104.6 mV peak, the HD2 of gm_triplet rises from -56.6 dB at 100 Hz to -36.8 dB at 1 kHz and its HD3 from -46.6 dB at 200 Hz to -41.5 dB at 1 kHz, while the band-pass THD is measured at 490 Hz.
      - medium
      - The cell's HD2 and HD3 are also measured at 490 Hz and 1.2 kHz, and the band-pass THD row decides.
-     - In ``signoff run signoff/bandpass.toml`` on 2026-12-25 at step 7b the band-pass THD was measured at 490 Hz at 11 corners and 40 samples, and it missed with -39.62 dB at fs_0 and -39.29 dB over the samples, with HD2 setting it (W1). The cell's HD2 and HD3 at 490 Hz and 1.2 kHz (step 7c) are open.
+     - In ``signoff run signoff/bandpass.toml`` on 2026-12-25 at step 7b the band-pass THD was measured at 490 Hz at 11 corners and 40 samples, and it missed with -39.62 dB at fs_0 and -39.29 dB over the samples, with HD2 setting it (W1). At step 7c ``benches/transconductor/hd.sp`` measures the cell's HD2 and HD3 at 104.6 mV peak, 490 Hz and 1.2 kHz, wired as the high-pass gm2 cell sits in the band-pass, at all three currents, and ``tests/test_transconductor.py::test_hd_method`` holds it on a source with known square and cubic terms. In ``signoff run signoff/transconductor.toml`` on 2026-12-25 HD2 rose from -44.3 dB at 490 Hz to -37.3 dB at 1.2 kHz at tt_27 at the low-pass current, and from -32.2 dB to -24.7 dB at the high-pass gm2 current. The HD2 rows miss at five of six points and stand in signoff/pending. The layout's rows are open.
    * - Q5, the planted fault has no target
      - The specification shorts a degeneration device and expects THD to fail, but gm_triplet linearises by offset pairs alone and holds no device in any source path.
      - medium
      - The product transconductor holds a real source-degeneration device that carries a large share of the linearisation. Otherwise three recorded attempts keep the fault pending and no release is cut.
-     - The fault short_degeneration against spec:thd of the band-pass (step 7c), with the pending row renlet:fault:short_degeneration. Open.
+     - At step 7c three degenerated forms are built and measured (doc/transconductor.md, section Degeneration), and each missed a row: the split-tail and stacked forms of step 6, and the servoed triode gm_servo in ``signoff run signoff/servo.toml`` on 2026-12-25 (gm -1.48 % to +1.16 %, gm over 40 samples -4.82 % to +4.36 %, supply 30.6 nA, HD2 up to -25.9 dB at 490 Hz). gm_triplet stays the product, and the pending row renlet:fault:short_degeneration holds the three attempts. With tests/faults/short_degeneration.patch applied to a scratch copy, gm_servo's HD3 rose to -20.9 dB to -17.6 dB, so the fault would show in a product that held the device. Open, and no release is cut while the row stands.
    * - G1, a lightly degenerated triplet cannot show the fault
      - With the triplet the band-pass sits near -54.6 dB of THD, because the network cuts the HD3 of the high-pass gm2 cell by 14.4 dB, so the shorted cell must reach about -25.6 dB. Shorting a triode that carries x = 0.2 moves a cell's HD3 by 4.8 dB, and a probe of three degenerated forms found every single-device short under 6 dB. Every form also missed a row. Diode degeneration left no vcm (a window of -306 mV even with tied bulks), and a triode gave gm from -1.40 % to +1.36 % and an HD3 of -32.6 dB.
      - medium
      - The forms tried are listed with their misses in the Renlet architecture, section Degeneration and the planted fault, and three stay open: the folded diode form with tied bulks and folded followers, a servoed triode and a triode sized by a sweep. The next attempt takes one of them, or the record stands in the pending row and no release is cut.
-     - The fault short_degeneration against spec:thd of the band-pass, or its pending row renlet:fault:short_degeneration with three recorded attempts (step 7c). Open.
+     - At step 7c the servoed triode was taken (doc/transconductor.md, section Degeneration), after a probe of each open direction, and read by a reviewer who had no part in the choice (K1 to K8). It missed the gm row by 0.48 %, the mismatch row by a factor of 2.7, the supply and the HD2 rows, and the record of three attempts stands in the pending row renlet:fault:short_degeneration. Open.
    * - G2, a vcm near 1.25 V starves the followers
      - A five-transistor follower with 20/1 devices at 356 nA and 1.62 V, its input at 1.395 V, keeps 0.7 mV across its diode-side input at sf_0 (3 mV at tt_0), and its output sits 167 mV low. These followers cap vcm near 0.95 V.
      - medium
@@ -201,7 +201,7 @@ Each finding of the design review of the architecture has one row here, from the
      - Over samples 41 to 200 at tt_27 the gm of gm_triplet gives -2.57 % to +2.49 % (mean +- 3 sigma) against +-1.8 %, and over all 200 samples -2.57 % to +2.48 %.
      - low
      - The next transconductor attempt settles the row or records three attempts.
-     - The transconductor's gm_mc row (step 7c), with the pending row transconductor:spec:gm_mc/schematic. Open.
+     - At step 7c three sizes of gm_triplet were run over the same 40 samples in a scratch copy of the configuration (doc/transconductor.md, section Mismatch). Only the largest met the row (-1.67 % and +1.56 %), at twice the input capacitance (1.30 pF) and 31,865 um2 against the plan's 8,400 um2, and it broke the high-pass gm2 cell's HD3 and gm rows. The three sizes stand in the pending row transconductor:spec:gm_mc/schematic, and on the binned models the cell spreads -4.91 % to +4.96 % (renlet:transconductor_binned). Open.
    * - V1, a voltage injection alone reads the high-pass follower fast
      - The follower's output is a high-impedance node that also carries the inn gate. On 100 nS into 1 pF with 0.15 pF on inn (crossover exactly 13.84 kHz), voltage injection reads 16.10 kHz and double injection 13.84 kHz. At fs_0 and 1.62 V follower_hp reads 30.30 kHz by voltage injection and 27.44 kHz by double injection (26.80 kHz at vcm - 170 mV), so it misses 30 kHz at every corner, and a cell upsized to 30 kHz by voltage injection would sign off near 27 kHz.
      - high
@@ -231,7 +231,7 @@ Each finding of the design review of the architecture has one row here, from the
      - At 104.6 mV peak and 200 Hz the HD2 of gm_triplet is -38.4 dB with a balanced drive and -37.2 dB wired as in the band-pass, against an HD3 of -41.5 dB. The review deck's THD at 200 mVpp was dominated by HD2 and close to the -40 dB row, and the cell's hd3 bench projects only the first and third harmonics.
      - medium
      - The THD budget carries HD2 and HD3 of every cell, the cell's HD2 is a row of its own, and the band-pass thd bench prints HD2 and HD3 beside THD (Renlet architecture, section Distortion).
-     - At step 7b the band-pass thd bench prints thd.hd2_db and thd.hd3_db beside THD as measured rows, and ``tests/test_bandpass_methods.py::test_thd_method`` holds all three on a source with known quadratic and cubic terms. In ``signoff run signoff/bandpass.toml`` on 2026-12-25 THD missed at 7 of 11 corners (-39.62 dB at fs_0) and in 26 of 40 samples (-39.29 dB), and HD2 sets it, with -40.04 dB to -40.36 dB against an HD3 of -48.6 dB to -58.3 dB. The miss stands in the pending rows bandpass:spec:thd/schematic and bandpass:spec:thd_mc/schematic. The cell's HD2 row (step 7c) and the study's THD budget with HD2 (step 8) are open.
+     - At step 7b the band-pass thd bench prints thd.hd2_db and thd.hd3_db beside THD as measured rows, and ``tests/test_bandpass_methods.py::test_thd_method`` holds all three on a source with known quadratic and cubic terms. In ``signoff run signoff/bandpass.toml`` on 2026-12-25 THD missed at 7 of 11 corners (-39.62 dB at fs_0) and in 26 of 40 samples (-39.29 dB), and HD2 sets it, with -40.04 dB to -40.36 dB against an HD3 of -48.6 dB to -58.3 dB. At step 7c the sizing study gives the cell's HD2 its limit: the THD row less 1 dB, beside the network's HD3, leaves -42.3 dB of HD2 at vout, and the network's weights (-11.1 dB for the high-pass gm2 cell) make that -39.2 dB for every cell at 104.6 mV peak. ``tests/test_sizing.py::test_second_harmonic_by_hand`` and ``test_second_harmonic_budget`` hold the arithmetic, ``tests/test_sizing_spice.py::test_hd2_against_transient`` holds the weight of the gm2 cell against an ngspice transient within 0.01 dB, and ``test_cell_hd2_rows_take_the_study_limit`` holds the rows of signoff/transconductor.own.toml to it. gm_triplet misses the row at the high-pass currents (-30.05 dB at worst at 490 Hz for the gm2 cell), and the misses stand in signoff/pending. Counting every cell's HD2 in the study's THD budget against the final cells (step 8) is open.
    * - W2, the study's corners run high against the circuit
      - The review deck's corners came out about 1.4 % below the study's at tt_27, and the same shift at the stacked edges would leave them about 0.2 % inside 160 Hz and 960 Hz. The study leaves out the followers' input capacitance, and its cell table was measured at vcm 0.87 V, where gm is about 0.5 % higher than at 0.82 V.
      - high
@@ -242,3 +242,43 @@ Each finding of the design review of the architecture has one row here, from the
      - low
      - Every band-pass bench starts from a stored operating point, the transient step is set by count, and the 1 % search starts from its prediction.
      - At step 7b every band-pass bench starts from ``benches/bandpass/emg_bandpass.nodeset``, which ``python -m renlet.blocks.nodeset`` generates, and an operating point at tt_27 takes 1.3 s on one thread against 15 s of gmin stepping without it. The THD transient runs at 128 steps a period, set by a convergence run at tt_27 that read -39.97 dB at 64 steps, -39.82 dB at 128 and -39.83 dB at 256, and the 1 % search takes at most 5 transients. The whole band-pass sign-off took 22 CPU minutes (4 min 2 s on 6 cores) in ``signoff run signoff/bandpass.toml`` on 2026-12-25, and the 2-core time of step 7b is given in Renlet, section CI. The timed runs at steps 13 and 14 are open.
+   * - K1, the servoed triode's gm misses +-1 % over the corners
+     - At the low-pass current gm moved -1.48 % at ss_0 and 1.62 V, -1.29 % at ss_70, -1.19 % at ss_0 and +1.11 % at ff_0, and the cells at the high-pass currents moved up to -1.64 % and +1.32 %. The halves' conductance over I_r / UT moved -2.12 % (ss_70) to +1.89 % (ff_0), while the inputs' gm UT / I moved only -0.76 % to +0.72 %. The replica sits 209 mV to 357 mV above threshold at 39 mV to 49 mV of drain voltage, against 8 mV to 11 mV across the halves, so the ratio follows the overdrive, which moves with the process.
+     - high
+     - Make the halves' conductance depend on I_r / UT alone: run the replica at the halves' own drain voltage, servo the incremental conductance with two replicas a small PTAT step apart, or take the triode deep into weak inversion and measure HD3 and the linear range again.
+     - In ``signoff run signoff/servo.toml`` on 2026-12-25 the gm rows missed with -1.48 % to +1.16 % over the three cells. The form is not the product, and the miss stands in the pending rows servo:spec:* and renlet:fault:short_degeneration. No fix was tried.
+   * - K2, the servoed triode's gm misses +-1.8 % under mismatch
+     - Over 40 seeds at tt_27 gm spread -5.19 % to +4.12 % (mean +- 3 sigma, sigma 1.55 %) at the low-pass current, -3.50 % to +3.67 % at 1.640 nA and -4.84 % to +4.83 % at 0.807 nA. Sampling one group of devices at a time, the pfet sources (pd, pa and pb) gave 1.30 % at 1 sigma, the servo pair 0.74 %, the tails, reference and copy 0.39 %, the load mirror 0.38 %, the triodes 0.09 % and the inputs 0.004 %.
+     - high
+     - Enlarge the pfet sources (or take them into strong inversion) and the servo pair, in common centroid, until each group is near 0.3 % at 1 sigma, and measure K1 again.
+     - In ``signoff run signoff/servo.toml`` on 2026-12-25 the gm_mc row read -4.82 % and +4.36 %, which stands in the pending rows servo:spec:* and renlet:fault:short_degeneration. No fix was tried.
+   * - K3, the servoed triode's supply misses 27.12 nA at 70 C
+     - 26.69 nA at tt_27 rises to 30.48 nA to 30.57 nA at every 70 C corner, because every branch copies the PTAT bias.
+     - medium
+     - Draw 23.72 nA or less at 27 C.
+     - In ``signoff run signoff/servo.toml`` on 2026-12-25 the idd row read 30.6 nA at ff_70, in the pending rows servo:spec:* and renlet:fault:short_degeneration. No fix was tried.
+   * - K4, the low-pass cell misses HD3 and the linear range at the high-pass currents
+     - The low-pass sizes at 1.640 nA gave an HD3 of -34.15 dB at tt_27 and -32.13 dB at ff_0, and at 0.807 nA -31.82 dB and -29.95 dB, with linear ranges of 70.57 mV and 62.19 mV at tt_27, because the triode's overdrive falls with its current.
+     - medium
+     - A cell sized for each current. The variants with three and six times longer triodes met both rows in the reviewer's runs (-35.43 dB and -34.86 dB, 77.3 mV and 76.8 mV at ff_0).
+     - The description is drawn at each current (gm_servo, gm_servo_h1 and gm_servo_h2 in ``renlet/blocks/gallery.py``), and in ``signoff run signoff/servo.toml`` on 2026-12-25 the HD3 rows held at -36.1 dB, -35.4 dB and -34.9 dB and the linear range at 79.0 mV, 77.3 mV and 76.8 mV.
+   * - K5, the low-pass cell's gm is not proportional to its bias
+     - The low-pass sizes gave 33.127 nS at 1.640 nA and 17.495 nS at 0.807 nA, against the sizing study's 29.307 nS and 14.653 nS (+13.0 % and +19.4 %), so the high-pass gm2 over gm1 is 0.528 against the 0.5 that Q = 0.7071 needs, and the reference's error no longer maps one to one onto the corners.
+     - medium
+     - Cells sized for each current, and the sizing study taking measured gm against current.
+     - The variants give 29.623 nS and 14.668 nS at tt_27 in ``signoff run signoff/servo.toml`` on 2026-12-25. The study was not changed, because the form is not the product.
+   * - K6, the servoed triode's HD2 misses -39.2 dB wired as in the band-pass
+     - With inp at vcm and inn on the output at 104.6 mV peak, the low-pass current gave -40.26 dB at 490 Hz at tt_27 and -38.22 dB at sf_0 and 1.62 V (7 corners over), and -37.50 dB and -35.32 dB at 1.2 kHz. At 1.640 nA and 0.807 nA every corner missed (-32.43 dB and -28.32 dB at 490 Hz at tt_27). gm moves +1.04 % and -1.25 % with the input common mode at +-170 mV, and the servo loop crosses over at 128 Hz to 247 Hz. The mechanism of the rise with frequency was not shown.
+     - medium
+     - Find the mechanism first, with node g held by an ideal source and again with an ideal load mirror.
+     - In ``signoff run signoff/servo.toml`` on 2026-12-25 the HD2 rows missed at every current (-38.2 dB, -35.5 dB and -25.9 dB at 490 Hz at worst), in the pending rows servo:spec:* and renlet:fault:short_degeneration. gm_triplet misses the same rows at the high-pass currents (W1). Open.
+   * - K7, a band-pass of servoed triodes misses its THD row without the fault
+     - With the low-pass cell in all five places of the band-pass and the project's thd bench, THD at 200 mVpp was -32.37 dB at tt_27 (HD2 -32.65 dB), -31.17 dB at tt_0, -30.97 dB at ff_0 and -34.47 dB at ss_70, against -39.82 dB with gm_triplet in the same deck. One group of places at a time gave -36.88 dB for the low-pass cells, -37.51 dB for the high-pass gm2 cell and -42.62 dB for the high-pass gm1 cell, and with the fault it was -27.07 dB to -27.25 dB. The bias ladders were not recentred for the cell, so the corners sat at 236.3 Hz and 1434.8 Hz.
+     - high
+     - Close K6 first, then run the band-pass again with a cell for each current and recentred ladders.
+     - The form is not the product, so the band-pass was not run with it in the project. The THD row cannot show that it catches the fault while the unfaulted band-pass misses it, which the pending row renlet:fault:short_degeneration records. Open.
+   * - K8, the fault is visible at the cell
+     - No failure. Shorted, the cell's HD3 at 104.6 mV is -17.37 dB to -20.92 dB over every corner, current, drive and both frequencies, above the -25.6 dB that the plan asks, its gm rises 2.50 times and its linear range falls to 22.2 mV to 28.3 mV. In the band-pass the fault moves f_low to 385.6 Hz and the gain to -3.03 dB, so the ac rows would catch it as well.
+     - low
+     - None needed.
+     - ``tests/faults/short_degeneration.patch`` shorts both halves in the description, and ``tests/test_transconductor.py::test_short_degeneration_patch_shorts_both_halves`` applies it to a copy. Run on a scratch copy with ``signoff sim signoff/servo.toml`` on 2026-12-25, the shorted cells read an HD3 of -20.9 dB to -17.6 dB and gm 147 % to 157 % high. The pending row renlet:fault:short_degeneration says that the ac rows would catch it too.

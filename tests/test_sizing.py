@@ -1,6 +1,7 @@
 # Sizing study checks
 
 import math
+import tomllib
 from dataclasses import replace
 from pathlib import Path
 
@@ -318,6 +319,62 @@ def test_third_harmonic_by_hand():
     assert spectrum[3] / spectrum[1] == pytest.approx(small**2 / (12 * scale**2), rel=0.01)
     with pytest.raises(SizingError):
         analysis.third_harmonic(net, 1000.0, 0.05, {})
+
+
+def test_second_harmonic_by_hand():
+    # One square-law cell into a resistor: HD2 at the output is the cell's own, b a / 2
+    net = Network(output="o")
+    net.add(Transconductor("cell", "in", "0", "o", 1e-6))
+    net.add(Conductor("load", "o", "0", 1e-3, noisy=False))
+    amplitude, row_peak = 0.05, 0.1
+    found = analysis.second_harmonic(net, 1000.0, amplitude * 1e-6 / 1e-3, row_peak, ["cell"])
+    assert found.amplitude["cell"] == pytest.approx(amplitude, rel=1e-9)
+    assert found.weight["cell"] == pytest.approx(amplitude / row_peak, rel=1e-9)
+    assert found.limit(0.01) == pytest.approx(0.01 * row_peak / amplitude, rel=1e-9)
+
+    # Two cells add in magnitude, whichever is larger
+    for first, second in ((1e-6, 3e-6), (3e-6, 1e-6)):
+        pair = Network(output="o")
+        pair.add(Transconductor("a", "in", "0", "o", first))
+        pair.add(Transconductor("b", "in", "0", "o", second))
+        pair.add(Conductor("load", "o", "0", 1e-3, noisy=False))
+        found = analysis.second_harmonic(pair, 1000.0, 0.01, row_peak, ["a", "b"])
+        drive = 0.01 / ((first + second) / 1e-3)
+        each = {"a": first, "b": second}
+        for name, gm in each.items():
+            assert found.weight[name] == pytest.approx(gm * drive**2 / row_peak / 1e-3 / 0.01, rel=1e-9)
+        assert found.limit(0.01) == pytest.approx(0.01 / (drive / row_peak), rel=1e-9)
+
+    # Refuse a missing cell, no cell and a peak of zero
+    with pytest.raises(SizingError):
+        analysis.second_harmonic(net, 1000.0, 0.05, row_peak, ["other"])
+    with pytest.raises(SizingError):
+        analysis.second_harmonic(net, 1000.0, 0.05, row_peak, [])
+    with pytest.raises(SizingError):
+        analysis.second_harmonic(net, 1000.0, 0.05, 0.0, ["cell"])
+
+
+@pytest.mark.parametrize("hd3_db, expected_db", [(-46.8, -42.33), (-60.0, -41.06)])
+def test_second_harmonic_budget(hd3_db, expected_db):
+    # sqrt(10^(-41/10) - 10^(hd3/10)) beside a -40 dB row and 1 dB of margin
+    budget = analysis.second_harmonic_budget(-40.0, 1.0, 10 ** (hd3_db / 20))
+    assert 20 * math.log10(budget) == pytest.approx(expected_db, abs=0.01)
+
+
+@pytest.mark.parametrize("hd3_db", [-40.99, -40.5])
+def test_second_harmonic_budget_refuses_a_spent_row(hd3_db):
+    # Just past the row less its margin, and past the row itself
+    with pytest.raises(SizingError):
+        analysis.second_harmonic_budget(-40.0, 1.0, 10 ** (hd3_db / 20))
+
+
+def test_cell_hd2_rows_take_the_study_limit(result):
+    own = tomllib.loads((ROOT / "signoff/transconductor.own.toml").read_text())
+    limit = round(20 * math.log10(result["linearity"]["hd2_limit"]), 1)
+    rows = [spec for spec in own["spec"] if spec["name"].startswith("hd2_")]
+    print(f"study's cell HD2 limit {limit} dB; rows " + ", ".join(f"{spec['name']} {spec['max']}" for spec in rows))
+    assert len(rows) == 6
+    assert all(spec["max"] == limit for spec in rows)
 
 
 def test_thd_target(result):

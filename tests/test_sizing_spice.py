@@ -100,9 +100,9 @@ def test_resistor_cascade_noise_against_ngspice(tmp_path):
     assert found["noise_rms"] == pytest.approx(rms, rel=0.01)
 
 
-# Third harmonic of the gm-C cascade
-def test_hd3_against_transient(tmp_path):
-    # Build the calibrated design
+# Distortion of the gm-C cascade
+def calibrated_cascade(peak: float):
+    """The calibrated design, its network, and the deck parameters that drive it to peak at the output."""
     c1_low, c2_low, c_high = 16.072e-12, 8.036e-12, 16.072e-12
     wiring_c, load_c, load_r = 1e-12, 20e-12, 10e6
 
@@ -112,18 +112,23 @@ def test_hd3_against_transient(tmp_path):
     design = bandpass.Design(c1_low, c2_low, c_high, 82.17e-9, 28.40e-9, 14.20e-9, 100.0, follower_gm, 100.0,
                              wiring_c, load_c, load_r)
     net = bandpass.gm_c_cascade(design)
-    linear_range = 0.2196
     print("follower gm: " + ", ".join(f"{gm * 1e6:.4f} uS" for gm in follower_gm))
-
-    # Drive for 200 mVpp at the output
-    peak = 0.1
-    amplitude = peak / abs(net.response([F_MID])[0])
     params = {
         "gm_low": design.gm_low, "gm1_high": design.gm1_high, "gm2_high": design.gm2_high,
         "gm_over_go": design.gm_over_go, "gm_f1": follower_gm[0], "gm_f2": follower_gm[1], "gm_f3": follower_gm[2],
         "follower_gain": design.follower_gain, "c1_low": c1_low, "c2_low": c2_low, "c_high": c_high,
-        "wiring_c": wiring_c, "load_c": load_c, "load_r": load_r, "vl": linear_range, "amplitude": amplitude,
+        "wiring_c": wiring_c, "load_c": load_c, "load_r": load_r,
+        "amplitude": peak / abs(net.response([F_MID])[0]),
     }
+    return net, params
+
+
+def test_hd3_against_transient(tmp_path):
+    # Drive for 200 mVpp at the output
+    peak, linear_range = 0.1, 0.2196
+    net, params = calibrated_cascade(peak)
+    params["vl"] = linear_range
+    amplitude = params["amplitude"]
 
     # Run the small-signal point and the transient
     print(f"simulating bandpass_gmc_hd3.sp, {amplitude * 1e3:.3f} mV peak at {F_MID} Hz, VL = {linear_range} V")
@@ -146,6 +151,26 @@ def test_hd3_against_transient(tmp_path):
     model = analysis.third_harmonic(net, F_MID, peak, {name: linear_range for name in TRANSCONDUCTORS})
     compare("HD3", 20 * math.log10(model.hd3), 20 * math.log10(found["hd3"]), "dB")
     assert abs(20 * math.log10(found["hd3"] / model.hd3)) < 1.5
+
+
+# Second harmonic of the gm-C cascade from the high-pass gm2 alone
+def test_hd2_against_transient(tmp_path):
+    # A square-law term of b = 0.5 / V gives the cell an HD2 of b a / 2, -31.6 dB at 104.6 mV peak
+    square, row_peak, peak = 0.5, 0.1046, 0.1
+    net, params = calibrated_cascade(peak)
+    params["square"] = square
+    amplitude = params["amplitude"]
+    print(f"simulating bandpass_gmc_hd2.sp, {amplitude * 1e3:.3f} mV peak at {F_MID} Hz, b = {square} / V")
+    output = run_case(tmp_path, "bandpass_gmc_hd2.sp", params)
+    found = read_values(output, ("gain_db", "window_start", "window_stop", "window_points", "fundamental", "hd2"))
+    assert found["window_points"] == 2000
+    assert found["fundamental"] == pytest.approx(peak, rel=0.02)
+
+    # Compare the second harmonic with the study's weight for gm2H
+    model = analysis.second_harmonic(net, F_MID, peak, row_peak, ["gm2H"])
+    expected = model.weight["gm2H"] * square * row_peak / 2
+    compare("HD2", 20 * math.log10(expected), 20 * math.log10(found["hd2"]), "dB")
+    assert abs(20 * math.log10(found["hd2"] / expected)) < 0.5
 
 
 # MIM unit at the cap corners

@@ -12,8 +12,8 @@
 * this deck. The other forms' currents are set here.
 .param ib_split=1.442n ib_stacked=3.46n
 * Each cell is held against its own gm at tt_27, which is kept in the lines
-* below (86.433 nS, 29.16 nS and 14.582 nS for the chosen cell at its three
-* currents, 56.305 nS and 44.931 nS for the other forms).
+* below (86.325 nS, 29.037 nS and 14.448 nS for the chosen cell at its three
+* currents, 56.292 nS and 44.933 nS for the other forms).
 Vdd vdd 0 {vdd}
 Vcm cm 0 {vcm}
 Vd d 0 dc 0 ac 1
@@ -94,7 +94,7 @@ echo "bandwidth_khz = $&bandwidth_khz"
 let cin = abs(imag(i(vi7))) / (2 * pi * frequency)
 let cin_pf = cin[40] * 1e12
 echo "cin_pf = $&cin_pf"
-let target = 86.433e-9
+let target = 86.325e-9
 let gm_ns = gm1 * 1e9
 let gm_err_pct = 100 * (gm1 / target - 1)
 let gm_over_go = gm1 / go1
@@ -113,7 +113,7 @@ let value = value[40] * 1e12
 echo "cin_pf_h1 = $&value"
 let value = gmh1 * 1e9
 echo "gm_ns_h1 = $&value"
-let value = 100 * (gmh1 / 29.16e-9 - 1)
+let value = 100 * (gmh1 / 29.037e-9 - 1)
 echo "gm_err_pct_h1 = $&value"
 let value = gmh1 / abs(i(vh1o)[0])
 echo "gm_over_go_h1 = $&value"
@@ -127,20 +127,20 @@ let value = value[40] * 1e12
 echo "cin_pf_h2 = $&value"
 let value = gmh2 * 1e9
 echo "gm_ns_h2 = $&value"
-let value = 100 * (gmh2 / 14.582e-9 - 1)
+let value = 100 * (gmh2 / 14.448e-9 - 1)
 echo "gm_err_pct_h2 = $&value"
 let value = gmh2 / abs(i(vh2o)[0])
 echo "gm_over_go_h2 = $&value"
 
 let value = gm3 * 1e9
 echo "split_gm_ns = $&value"
-let value = 100 * (gm3 / 56.305e-9 - 1)
+let value = 100 * (gm3 / 56.292e-9 - 1)
 echo "split_gm_err_pct = $&value"
 let value = gm3 / go3
 echo "split_gm_over_go = $&value"
 let value = gm5 * 1e9
 echo "stacked_gm_ns = $&value"
-let value = 100 * (gm5 / 44.931e-9 - 1)
+let value = 100 * (gm5 / 44.933e-9 - 1)
 echo "stacked_gm_err_pct = $&value"
 let value = gm5 / go5
 echo "stacked_gm_over_go = $&value"

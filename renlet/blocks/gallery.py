@@ -9,13 +9,18 @@ from ..emit import spice
 from .bandpass import EmgBandpass
 from .bias import BiasBranches
 from .follower import FOLLOWERS
-from .transconductor import OffsetTriplet, SplitTail, Stacked
+from .transconductor import OffsetTriplet, ServoTriode, SplitTail, Stacked
 
 # Module that the views name as their generator
 GENERATOR = "renlet.blocks.gallery"
 
-# The chosen transconductor and the two forms it was measured against
-TRANSCONDUCTORS = [OffsetTriplet(), SplitTail(), Stacked()]
+# The degenerated form at the band-pass's three currents, its triodes lengthened with the current so
+# that their overdrive stays the same
+SERVO = [ServoTriode(), ServoTriode(half_levels=24, replica_levels=96, name="gm_servo_h1"),
+         ServoTriode(half_levels=48, replica_levels=192, name="gm_servo_h2")]
+
+# The chosen transconductor and the forms it was measured against
+TRANSCONDUCTORS = [OffsetTriplet(), SplitTail(), Stacked(), *SERVO]
 
 # Each group is written to its own folder under the build root
 GROUPS = {

@@ -58,6 +58,12 @@ class Netlist:
         self.device(f"{name}u", pair.upper, d, g, middle, b, units)
         self.device(f"{name}l", pair.lower, middle, g, s, b, units)
 
+    def series(self, name: str, unit: FingeredMos, d: str, g: str, s: str, b: str, levels: int):
+        """Gates of one size in series from d to s, one kit device line a gate, inner nets name_1 and up."""
+        nets = [d, *(f"{name}_{level}" for level in range(1, levels)), s]
+        for level in range(levels):
+            self.device(f"{name}{level}", unit, nets[level], g, nets[level + 1], b)
+
 
 @dataclass(frozen=True)
 class Bias:
@@ -244,4 +250,77 @@ class Stacked:
             ("tail", "t", "vss"), ("reference", "bias", "vss"),
             ("load1", "vdd", "d1"), ("load2", "vdd", "out"),
             ("diode1", "s1", "t"),
+        ]
+
+
+@dataclass(frozen=True)
+class ServoTriode:
+    """Split tails joined by a triode nfet in two halves, whose gate a one-transistor servo sets from a replica triode.
+
+    The replica is a longer triode of the same unit from node b to the halves' midpoint. Servo device a
+    (one unit, diode) and servo device b (`ratio` units) carry equal currents from pfet copies of the
+    reference, so in weak inversion b sits UT ln(ratio) above the midpoint and device b pulls the common
+    gate until the replica conducts its current at that drain voltage. The replica's conductance is then
+    its PTAT current over a PTAT voltage, and the halves copy it by their length ratio.
+    """
+
+    input: FingeredMos = nfet("4", "4")
+    input_units: int = 2
+    tail: int = 6
+    triode: FingeredMos = nfet("0.5", "20")
+    half_levels: int = 8
+    replica_levels: int = 32
+    servo: FingeredMos = nfet("4", "4")
+    ratio: int = 4
+    copy: int = 1
+    source: Composite = Composite(pfet("16", "10"), pfet("4", "10"))
+    bias: Bias = field(default_factory=Bias)
+    load: Load = field(default_factory=Load)
+    name: str = "gm_servo"
+
+    ports = PORTS
+
+    def __post_init__(self):
+        for label in ("input_units", "tail", "half_levels", "replica_levels", "copy"):
+            _count(label, getattr(self, label))
+        _count("ratio", self.ratio, 2)
+        for label in ("input", "triode", "servo"):
+            if getattr(self, label).device != "nfet_01v8":
+                raise UnitError(f"the {label} devices must be nfet_01v8")
+        if self.source.upper.device != "pfet_01v8":
+            raise UnitError("the servo's current sources must be pfet_01v8")
+
+    def spice_lines(self) -> list[str]:
+        net = Netlist()
+        net.device("1", self.input, "d1", "inp", "s1", "vss", self.input_units)
+        net.device("2", self.input, "out", "inn", "s2", "vss", self.input_units)
+
+        # Degeneration halves and the replica, every gate on g
+        net.series("da", self.triode, "s1", "g", "mid", "vss", self.half_levels)
+        net.series("db", self.triode, "mid", "g", "s2", "vss", self.half_levels)
+        net.series("rt", self.triode, "b", "g", "mid", "vss", self.replica_levels)
+
+        # Servo pair and its current sources
+        net.device("sa", self.servo, "p", "p", "mid", "vss")
+        net.device("sb", self.servo, "g", "p", "b", "vss", self.ratio)
+        self.bias.tail(net, "tp", "pd", self.copy)
+        net.composite("pd", self.source, "pd", "pd", "vdd", "vdd")
+        net.composite("pa", self.source, "p", "pd", "vdd", "vdd")
+        net.composite("pb", self.source, "g", "pd", "vdd", "vdd")
+
+        self.load.draw(net, "d1")
+        self.bias.draw(net)
+        self.bias.tail(net, "t1", "s1", self.tail)
+        self.bias.tail(net, "t2", "s2", self.tail)
+        return net.lines
+
+    def saturated(self) -> list[tuple[str, str, str]]:
+        """Each device that must stay saturated, as its label and the nets above and below it."""
+        return [
+            ("input1", "d1", "s1"), ("input2", "out", "s2"),
+            ("tail1", "s1", "vss"), ("tail2", "s2", "vss"),
+            ("servo_a", "p", "mid"), ("servo_b", "g", "b"),
+            ("copy", "pd", "vss"), ("source_d", "vdd", "pd"), ("source_a", "vdd", "p"), ("source_b", "vdd", "g"),
+            ("reference", "bias", "vss"),
+            ("load1", "vdd", "d1"), ("load2", "vdd", "out"),
         ]

@@ -82,6 +82,50 @@ def third_harmonic(network: Network, frequency: float, output_peak: float, scale
     return Distortion(abs(third) / output_peak, amplitude, own, share)
 
 
+@dataclass(frozen=True)
+class SecondHarmonic:
+    amplitude: dict[str, float]
+    weight: dict[str, float]
+
+    def limit(self, budget: float) -> float:
+        """Largest HD2 of every cell at the row's peak whose shares, added in magnitude, stay within budget at vout."""
+        _positive(budget=budget)
+        return budget / sum(self.weight.values())
+
+
+def second_harmonic(network: Network, frequency: float, output_peak: float, row_peak: float, names) -> SecondHarmonic:
+    """HD2 at the output for an HD2 of one at row_peak in each named cell, from a square-law term.
+
+    A cell i = Gm (v + b v^2) driven at peak a has HD2 = b a / 2, so its second-harmonic current is
+    Gm b a^2 / 2 = HD2(row_peak) Gm a^2 / row_peak, carried to vout at twice the signal frequency.
+    """
+    _positive(frequency=frequency, output_peak=output_peak, row_peak=row_peak)
+    names = set(names)
+    voltages = network.voltages(frequency)
+    drive = output_peak / abs(voltages[network.output])
+    amplitude, weight = {}, {}
+    for element in network.elements:
+        if not isinstance(element, Transconductor) or element.name not in names:
+            continue
+        across = abs(voltages[element.plus] - voltages[element.minus]) * drive
+        current = element.gm * across**2 / row_peak
+        out = abs(network.current_transfer(2 * frequency, element.out, network.output)) * current
+        amplitude[element.name] = across
+        weight[element.name] = out / output_peak
+    if not weight or set(weight) != names:
+        raise SizingError(f"the network has no transconductor named {', '.join(sorted(names - set(weight))) or 'at all'}")
+    return SecondHarmonic(amplitude, weight)
+
+
+def second_harmonic_budget(thd_limit_db: float, margin_db: float, hd3: float) -> float:
+    """HD2 at vout that the THD row leaves beside the network's HD3, less a margin."""
+    _positive(margin_db=margin_db, hd3=hd3)
+    goal = 10 ** ((thd_limit_db - margin_db) / 20)
+    if hd3 >= goal:
+        raise SizingError(f"HD3 of {20 * math.log10(hd3):.1f} dB leaves no room under {thd_limit_db - margin_db:.1f} dB")
+    return math.sqrt(goal**2 - hd3**2)
+
+
 def triplet_tail_units(cell) -> int:
     """Tail units of an offset-pair triplet: the centre tail and two offset tails."""
     return cell.centre_tail + 2 * cell.offset_tail

@@ -63,6 +63,7 @@ def markdown(study: Study, settings: list[str]) -> str:
         ["Output noise", f"{noise['gm_c'] * 1e6:.1f} uV rms, {t.noise_band[0]:g} Hz to {t.noise_band[1]:g} Hz"],
         ["Dynamic range", f"{noise['dr']:.1f} dB at 1 % THD and {t.full_swing_vpp * 1e3:.0f} mVpp"],
         ["Filter HD3", f"{_db(lin['distortion'].hd3):.1f} dB at {t.thd_swing_vpp * 1e3:.0f} mVpp (target {lin['thd_target']:.1f} dB)"],
+        ["Cell HD2 limit", f"{_db(lin['hd2_limit']):.1f} dB at {lin['row_peak'] * 1e3:.1f} mV peak"],
         ["Corner margin", f"{s['centred']['f_low'].margin:.2%} at every stacked edge"],
     ])
 
@@ -316,6 +317,17 @@ def markdown(study: Study, settings: list[str]) -> str:
             f"at {t.full_swing_vpp * 1e3:.0f} mVpp. The high-pass's grounded transconductor dominates, and the network "
             f"lowers its own HD3 by {lin['suppression']:.1f} dB. Its cell target is therefore an HD3 of "
             f"{_db(dist.own_hd3['gm2H']):.1f} dB or lower at {dist.amplitude['gm2H'] * 1e3:.1f} mV peak.", ""]
+    second = lin["second"]
+    out += [f"The THD row is shared with the second harmonic, which grows in proportion to the amplitude. The row less "
+            f"{t.thd_margin_db:g} dB for corners and mismatch, with the HD3 above, leaves {_db(lin['hd2_budget']):.1f} dB "
+            f"of HD2 at vout at {t.thd_swing_vpp * 1e3:.0f} mVpp. Each cell's second-harmonic current is injected at its "
+            f"output and carried to vout at twice the signal frequency, with the cell's HD2 scaled from "
+            f"{lin['row_peak'] * 1e3:.1f} mV peak to its own swing, and the shares are added in magnitude.", ""]
+    rows = [[NAMES[name], f"{second.amplitude[name] * 1e3:.1f} mV", f"{_db(second.weight[name]):.1f} dB"]
+            for name in TRANSCONDUCTORS]
+    out += _table(["Transconductor", "Peak input", f"HD2 at vout for 0 dB at {lin['row_peak'] * 1e3:.1f} mV"], rows)
+    out += [f"Every cell's HD2 at {lin['row_peak'] * 1e3:.1f} mV peak, wired as in the band-pass, must therefore be "
+            f"{_db(lin['hd2_limit']):.1f} dB or lower. This is the limit of the cell's HD2 rows at 490 Hz and 1.2 kHz.", ""]
 
     # Noise
     low, high = t.noise_band
@@ -388,6 +400,7 @@ def markdown(study: Study, settings: list[str]) -> str:
         ["cell table", "tests/test_sizing.py::test_cell_table_by_hand"],
         ["area forecast", "tests/test_sizing.py::test_area_forecast_against_generated_array, test_cell_area_by_hand"],
         ["HD3 of the network", "tests/test_sizing.py::test_third_harmonic_by_hand, tests/test_sizing_spice.py::test_hd3_against_transient"],
+        ["HD2 of the network and the cell's HD2 limit", "tests/test_sizing.py::test_second_harmonic_by_hand, test_second_harmonic_budget, tests/test_sizing_spice.py::test_hd2_against_transient"],
         ["noise of the resistor cascade", "tests/test_sizing_spice.py::test_resistor_cascade_noise_against_ngspice"],
         ["noise excess and dynamic range", "tests/test_sizing.py::test_noise_budget"],
         ["vcm window", "tests/test_sizing.py::test_vcm_at_the_centre_of_the_common_window, tests/test_sizing_window.py"],

@@ -317,6 +317,19 @@ def run(t: Targets, folder: Path, report=print) -> Study:
     report(f"  filter HD3 {_db(distortion.hd3):.1f} dB at {t.thd_swing_vpp * 1e3:.0f} mVpp and {_db(full.hd3):.1f} dB at "
            f"{t.full_swing_vpp * 1e3:.0f} mVpp, target {thd_target:.1f} dB at {t.thd_swing_vpp * 1e3:.0f} mVpp")
 
+    # Give every cell's HD2 what the THD row leaves beside the network's HD3
+    row_peak = distortion.amplitude[grounded]
+    second = analysis.second_harmonic(bandpass.gm_c_cascade(calibrated), t.f_mid, t.thd_swing_vpp / 2, row_peak,
+                                      TRANSCONDUCTORS)
+    hd2_budget = analysis.second_harmonic_budget(t.thd_limit_db, t.thd_margin_db, distortion.hd3)
+    hd2_limit = second.limit(hd2_budget)
+    steps["linearity"].update(second=second, hd2_budget=hd2_budget, hd2_limit=hd2_limit, row_peak=row_peak)
+    report(f"  HD2 at vout may take {_db(hd2_budget):.2f} dB at {t.thd_swing_vpp * 1e3:.0f} mVpp beside the HD3, "
+           f"{t.thd_margin_db:g} dB under the row")
+    for name in TRANSCONDUCTORS:
+        report(f"  {name}: {_db(second.weight[name]):.1f} dB at vout for a cell HD2 of 0 dB at {row_peak * 1e3:.1f} mV peak")
+    report(f"  cell HD2 limit {_db(hd2_limit):.1f} dB at {row_peak * 1e3:.1f} mV peak")
+
     # Noise of the resistor cascade and of the gm-C cascade
     low, high = t.noise_band
     first = bandpass.resistor_cascade(*_resistors(calibrated, FIRST_ESTIMATE_C), celsius=t.temperature)

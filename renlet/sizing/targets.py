@@ -70,6 +70,8 @@ class Targets:
 
     # Output swing
     thd_swing_vpp: float = 0.2
+    # Kept below the THD row for corners and mismatch when the row is shared between HD2 and HD3
+    thd_margin_db: float = 1.0
     full_swing_vpp: float = 0.29
 
     # Bias

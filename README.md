@@ -168,7 +168,9 @@ Two [[fault]] entries rebuild the views from a patched copy and expect `make che
 
 ## The transconductor
 
-The first block is the linearised nfet transconductor, an offset-pair triplet in renlet/blocks/transconductor.py, with the split-tail and stacked forms described beside it. Its page is [Transconductor](doc/transconductor.md). `make views` writes the three schematics to build/transconductor, and the committed copies in views/transconductor are held equal to them by a `[[rebuilt]]` entry. The benches in benches/transconductor run the cell at the three bias currents of the band-pass with the band-pass's vcm, both read from the sizing study's parameter file (see The sizing study). signoff/transconductor.toml holds them over 15 corners and 40 mismatch samples to the locked limits in signoff/transconductor.limits.toml, and to the project's own rows for the high-pass currents and the rival forms in signoff/transconductor.own.toml. The cell has no layout yet, so its rows are held on the schematic and its layout items are pending.
+The first block is the linearised nfet transconductor, an offset-pair triplet in renlet/blocks/transconductor.py, with three degenerated forms described beside it (split-tail, stacked and servoed triode). Its page is [Transconductor](doc/transconductor.md). `make views` writes the schematics to build/transconductor, and the committed copies in views/transconductor are held equal to them by a `[[rebuilt]]` entry. The benches in benches/transconductor run the cell at the three bias currents of the band-pass with the band-pass's vcm, both read from the sizing study's parameter file (see The sizing study). signoff/transconductor.toml holds them over 15 corners and 40 mismatch samples to the locked limits in signoff/transconductor.limits.toml, and to the project's own rows for the high-pass currents, the second harmonic and the rival forms in signoff/transconductor.own.toml. The configuration sets gmin to 1e-15 S, as the band-pass's does, because ngspice's default of 1 pS across every junction is no small term at nanoamperes. The follower, bias and gallery configurations still run at the default until their ladders are recounted. The cell has no layout yet, so its rows are held on the schematic and its layout items are pending.
+
+The servoed-triode form (gm_servo, with gm_servo_h1 and gm_servo_h2 for the high-pass currents) is the third recorded attempt at a cell with a degeneration device. signoff/servo.toml holds it to the same rows with the benches in benches/servo, and `make attempts` runs it. CI does not, because its long triode stacks make the run slow (445 s on 8 cores on 2026-12-25), and the form is not the product: its misses stand in signoff/pending under servo:spec:* and renlet:fault:short_degeneration.
 
 ## The followers
 

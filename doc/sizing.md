@@ -17,6 +17,7 @@ emg_bandpass is a unity-gain Sallen-Key low-pass followed by a unity-gain Sallen
 | Output noise | 125.6 uV rms, 100 Hz to 2000 Hz |
 | Dynamic range | 58.2 dB at 1 % THD and 290 mVpp |
 | Filter HD3 | -46.8 dB at 200 mVpp (target -46.5 dB) |
+| Cell HD2 limit | -39.2 dB at 104.6 mV peak |
 | Corner margin | 1.64% at every stacked edge |
 
 ## The thesis's equations
@@ -226,6 +227,18 @@ The filter must reach 1 % THD (-40 dB) at 290 mVpp or more. With HD3 rising as t
 
 The sum at vout is -46.8 dB at 200 mVpp and -40.3 dB at 290 mVpp. The high-pass's grounded transconductor dominates, and the network lowers its own HD3 by 14.7 dB. Its cell target is therefore an HD3 of -34.6 dB or lower at 104.6 mV peak.
 
+The THD row is shared with the second harmonic, which grows in proportion to the amplitude. The row less 1 dB for corners and mismatch, with the HD3 above, leaves -42.3 dB of HD2 at vout at 200 mVpp. Each cell's second-harmonic current is injected at its output and carried to vout at twice the signal frequency, with the cell's HD2 scaled from 104.6 mV peak to its own swing, and the shares are added in magnitude.
+
+| Transconductor | Peak input | HD2 at vout for 0 dB at 104.6 mV |
+|---|---|---|
+| low-pass gm1 (vin to x) | 47.4 mV | -16.4 dB |
+| low-pass gm2, x to y | 32.5 mV | -15.2 dB |
+| low-pass gm2, y to x | 32.5 mV | -23.0 dB |
+| high-pass gm1 (output to x) | 28.0 mV | -34.1 dB |
+| high-pass gm2 (y to vcm) | 104.6 mV | -11.1 dB |
+
+Every cell's HD2 at 104.6 mV peak, wired as in the band-pass, must therefore be -39.2 dB or lower. This is the limit of the cell's HD2 rows at 490 Hz and 1.2 kHz.
+
 ## Noise and dynamic range
 
 The resistor version of the cascade has 50.1 uV rms of output noise from 100 Hz to 2000 Hz with C2 = 4 pF, and 39.0 uV with the chosen capacitors. In the gm-C version each transconductor has a current noise of 4 kT gm times the excess that its sign-off row allows, 8.51, and each follower 4 kT gm times 2 n = 3.16 with the n of its tail current. Flicker noise is not counted here. The transconductor's .noise bench measures it.
@@ -284,6 +297,7 @@ These tests hold the figures above against a hand calculation or a second simula
 | cell table | tests/test_sizing.py::test_cell_table_by_hand |
 | area forecast | tests/test_sizing.py::test_area_forecast_against_generated_array, test_cell_area_by_hand |
 | HD3 of the network | tests/test_sizing.py::test_third_harmonic_by_hand, tests/test_sizing_spice.py::test_hd3_against_transient |
+| HD2 of the network and the cell's HD2 limit | tests/test_sizing.py::test_second_harmonic_by_hand, test_second_harmonic_budget, tests/test_sizing_spice.py::test_hd2_against_transient |
 | noise of the resistor cascade | tests/test_sizing_spice.py::test_resistor_cascade_noise_against_ngspice |
 | noise excess and dynamic range | tests/test_sizing.py::test_noise_budget |
 | vcm window | tests/test_sizing.py::test_vcm_at_the_centre_of_the_common_window, tests/test_sizing_window.py |
