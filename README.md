@@ -200,7 +200,7 @@ The study also writes renlet/sizing/bandpass_params.spice, one `.param` a line: 
 
 `.ci/run` installs make from Debian's packages, checks that the tools above are on the machine, and runs `make test`, `make views`, `make check-layout` on the unpatched cells and then `make signoff`, which signs off signoff/primitives.toml, signoff/transconductor.toml, signoff/follower.toml, signoff/bias.toml and signoff/bandpass.toml. It fails when a layout check fails or a sign-off ends in FAIL or ERROR, and it passes with an empty HOME.
 
-The times below come from `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone of main with the locked limits beside it, on an 8-core machine on 2026-12-25. At step 7a the unit tests take about two thirds of it (5 min 22 s on 8 cores, 18 min 1 s on 2), because the sizing study probes the kit and every cell's vcm window at 15 corners and the tests check the window probe against the op bench and the mismatch model against 200-sample runs. The spec check of the follower took 7 s on 8 cores (24 s on 2) and that of the bias branches 92 s (194 s on 2). At step 7b the band-pass's spec check took 689 s on 2 cores, and 199 s on 8, which brings a 2-core run to 42 min 10 s against the 45 minutes that CI may take, so a later step that adds simulation to CI must cut counts first. The 2-core run of step 7b was taken on the commit that added the band-pass, before the commit that changed only its documents and the pending list. Step 3 was not timed on 2 cores.
+The times below come from `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone of main with the locked limits beside it, on an 8-core machine on 2026-12-25. At step 7a the unit tests take about two thirds of it (5 min 22 s on 8 cores, 18 min 1 s on 2), because the sizing study probes the kit and every cell's vcm window at 15 corners and the tests check the window probe against the op bench and the mismatch model against 200-sample runs. The spec check of the follower took 7 s on 8 cores (24 s on 2) and that of the bias branches 92 s (194 s on 2). At step 7b the band-pass's spec check took 689 s on 2 cores, and 199 s on 8, which brings a 2-core run to 42 min 10 s against the 45 minutes that CI may take, so a later step that adds simulation to CI must cut counts first. The 2-core run of step 7b was taken on the commit that added the band-pass, before the commit that changed only its documents and the pending list. Step 3 was not timed on 2 cores. At step 7c the transconductor's spec check, which gained the hd bench, took 276 s on 2 cores and the band-pass's 714 s, and the 2-core run again came to 42 min 10 s, 2 min 50 s under the limit. It was taken on the commit that added the degenerated form, before the commit that gave these times. The slow benches of that form are in signoff/servo.toml, which CI does not run.
 
 | Step of the plan | `.ci/run`, 8 cores | `.ci/run` under `taskset -c 0,1` | `make test` under `taskset -c 0,1` |
 |---|---|---|---|
@@ -210,3 +210,4 @@ The times below come from `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh cl
 | 6, the transconductor's schematic | 2 min 40 s | 6 min 18 s | 120 s |
 | 7a, the bias branches, followers and buffer, and the mended sizing study | 9 min 2 s | 27 min 17 s | 18 min 1 s of pytest |
 | 7b, the band-pass schematic against every row | 14 min 24 s | 42 min 10 s | 18 min 35 s of pytest |
+| 7c, the degenerated transconductor attempt, HD2 rows and gmin in the transconductor configuration | not timed yet | 42 min 10 s | 18 min 1 s of pytest |
