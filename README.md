@@ -210,4 +210,4 @@ The times below come from `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh cl
 | 6, the transconductor's schematic | 2 min 40 s | 6 min 18 s | 120 s |
 | 7a, the bias branches, followers and buffer, and the mended sizing study | 9 min 2 s | 27 min 17 s | 18 min 1 s of pytest |
 | 7b, the band-pass schematic against every row | 14 min 24 s | 42 min 10 s | 18 min 35 s of pytest |
-| 7c, the degenerated transconductor attempt, HD2 rows and gmin in the transconductor configuration | not timed yet | 42 min 10 s | 18 min 1 s of pytest |
+| 7c, the degenerated transconductor attempt, HD2 rows and gmin in the transconductor configuration | 14 min 54 s | 42 min 10 s | 18 min 1 s of pytest |
