@@ -243,12 +243,12 @@ Each finding of the design review of the architecture has one row here, from the
      - Every band-pass bench starts from a stored operating point, the transient step is set by count, and the 1 % search starts from its prediction.
      - At step 7b every band-pass bench starts from ``benches/bandpass/emg_bandpass.nodeset``, which ``python -m renlet.blocks.nodeset`` generates, and an operating point at tt_27 takes 1.3 s on one thread against 15 s of gmin stepping without it. The THD transient runs at 128 steps a period, set by a convergence run at tt_27 that read -39.97 dB at 64 steps, -39.82 dB at 128 and -39.83 dB at 256, and the 1 % search takes at most 5 transients. The whole band-pass sign-off took 22 CPU minutes (4 min 2 s on 6 cores) in ``signoff run signoff/bandpass.toml`` on 2026-12-25, and the 2-core time of step 7b is given in Renlet, section CI. The timed runs at steps 13 and 14 are open.
    * - K1, the servoed triode's gm misses +-1 % over the corners
-     - At the low-pass current gm moved -1.48 % at ss_0 and 1.62 V, -1.29 % at ss_70, -1.19 % at ss_0 and +1.11 % at ff_0, and the cells at the high-pass currents moved up to -1.64 % and +1.32 %. The halves' conductance over I_r / UT moved -2.12 % (ss_70) to +1.89 % (ff_0), while the inputs' gm UT / I moved only -0.76 % to +0.72 %. The replica sits 209 mV to 357 mV above threshold at 39 mV to 49 mV of drain voltage, against 8 mV to 11 mV across the halves, so the ratio follows the overdrive, which moves with the process.
+     - At the low-pass current gm moved -1.48 % at ss_0 and 1.62 V, -1.29 % at ss_70, -1.19 % at ss_0 and +1.11 % at ff_0, and the same sizes at the high-pass currents moved up to -1.64 % and +1.32 %. The halves' conductance over I_r / UT moved -2.12 % (ss_70) to +1.89 % (ff_0), while the inputs' gm UT / I moved only -0.76 % to +0.72 %. The replica sits 209 mV to 357 mV above threshold at 39 mV to 49 mV of drain voltage, against 8 mV to 11 mV across the halves, so the ratio follows the overdrive, which moves with the process.
      - high
      - Make the halves' conductance depend on I_r / UT alone: run the replica at the halves' own drain voltage, servo the incremental conductance with two replicas a small PTAT step apart, or take the triode deep into weak inversion and measure HD3 and the linear range again.
      - In ``signoff run signoff/servo.toml`` on 2026-12-25 the gm rows missed with -1.48 % to +1.16 % over the three cells. The form is not the product, and the miss stands in the pending rows servo:spec:* and renlet:fault:short_degeneration. No fix was tried.
    * - K2, the servoed triode's gm misses +-1.8 % under mismatch
-     - Over 40 seeds at tt_27 gm spread -5.19 % to +4.12 % (mean +- 3 sigma, sigma 1.55 %) at the low-pass current, -3.50 % to +3.67 % at 1.640 nA and -4.84 % to +4.83 % at 0.807 nA. Sampling one group of devices at a time, the pfet sources (pd, pa and pb) gave 1.30 % at 1 sigma, the servo pair 0.74 %, the tails, reference and copy 0.39 %, the load mirror 0.38 %, the triodes 0.09 % and the inputs 0.004 %.
+     - Over 40 seeds at tt_27 gm spread -5.19 % to +4.12 % (mean +- 3 sigma, sigma 1.55 %) at the low-pass current, and the same sizes gave -3.50 % to +3.67 % at 1.640 nA and -4.84 % to +4.83 % at 0.807 nA. Sampling one group of devices at a time, the pfet sources (pd, pa and pb) gave 1.30 % at 1 sigma, the servo pair 0.74 %, the tails, reference and copy 0.39 %, the load mirror 0.38 %, the triodes 0.09 % and the inputs 0.004 %.
      - high
      - Enlarge the pfet sources (or take them into strong inversion) and the servo pair, in common centroid, until each group is near 0.3 % at 1 sigma, and measure K1 again.
      - In ``signoff run signoff/servo.toml`` on 2026-12-25 the gm_mc row read -4.82 % and +4.36 %, which stands in the pending rows servo:spec:* and renlet:fault:short_degeneration. No fix was tried.

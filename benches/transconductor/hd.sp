@@ -4,9 +4,9 @@
 * so the inputs swing in common mode as well as differentially. The output
 * current is read through a 0 V source. The sine runs at 490 Hz and then at
 * 1.2 kHz, each for four settling periods and one whole period that is
-* projected onto the first three harmonics. The last grid point
-* starts the next period, so the sums leave it out. The chosen cell runs at the
-* low-pass current and at the high-pass gm1 and gm2 currents.
+* projected onto the first three harmonics. The last grid point starts the
+* next period, so the sums leave it out. The chosen cell runs at the low-pass
+* current and at the high-pass gm1 and gm2 currents.
 
 * vcm and the cell's currents (ib_gm1l, ib_gm1h and ib_gm2h) are read from
 * renlet/sizing/bandpass_params.spice, which the configuration includes ahead of
