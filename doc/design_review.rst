@@ -1,7 +1,7 @@
 Review table
 ============
 
-Each finding of the design review of the architecture has one row here, from the first review (R1 to R9), the second review (S1 to S3), the probes and third review (P1, P2 and F1 to F5), the probes of the transconductor (P3 and P4), the probes of the landed cells (Q1 to Q5), the fourth review (G1 to G6), the probes of the bias branches and followers (J1 to J6), the fifth review (V1 to V5), the band-pass deck written for the review (W1 to W3) and the review of the servoed triode (K1 to K8). Severity is high where the fault would let a block that misses its specification sign off, medium where a row would fail late and low otherwise, and a row stays open until the step of the plan named in its last column has landed.
+Each finding of the design review of the architecture has one row here, from the first review (R1 to R9), the second review (S1 to S3), the probes and third review (P1, P2 and F1 to F5), the probes of the transconductor (P3 and P4), the probes of the landed cells (Q1 to Q5), the fourth review (G1 to G6), the probes of the bias branches and followers (J1 to J6), the fifth review (V1 to V5), the band-pass deck written for the review (W1 to W3) the review of the servoed triode (K1 to K8) and a probe of the documents (M1). Severity is high where the fault would let a block that misses its specification sign off, medium where a row would fail late and low otherwise, and a row stays open until the step of the plan named in its last column has landed.
 
 .. list-table::
    :header-rows: 1
@@ -282,3 +282,8 @@ Each finding of the design review of the architecture has one row here, from the
      - low
      - None needed.
      - ``tests/faults/short_degeneration.patch`` shorts both halves in the description, and ``tests/test_transconductor.py::test_short_degeneration_patch_shorts_both_halves`` applies it to a copy. Run on a scratch copy with ``signoff sim signoff/servo.toml`` on 2026-12-25, the shorted cells read an HD3 of -20.9 dB to -17.6 dB and gm 147 % to 157 % high. The pending row renlet:fault:short_degeneration says that the ac rows would catch it too.
+   * - M1, gain and bias ratios documented beyond their runs
+     - With both MIM arrays extracted the gain misses every corner, and at gmin 1e-15 gm2h and gm1h miss the ratio row.
+     - medium
+     - The documents say so.
+     - Open, steps 8 and 13.

@@ -66,7 +66,8 @@ def test_units_give_each_ratio():
         error = desc.designed(output) / ratio(output) - 1
         print(f"{output}: {desc.designed(output):.5f} from the unit counts against {ratio(output):.5f} ({error:+.3%})")
 
-        # The kit's models conduct more than the series rule in long ladders, 4.7 % more at 208 levels
+        # The counts were chosen at ngspice's default gmin, where long ladders conduct more than
+        # the series rule, 4.7 % more at 208 levels
         assert -0.05 < error < 0.01
     assert desc.designed("gm1l") == pytest.approx((22 / 22) * (16 / 32))
     assert desc.designed("flp") == pytest.approx(16 / (3 / 5 + 4 / 7))

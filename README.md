@@ -117,7 +117,7 @@ The plan asked for the buses under the plates, so that the pitch would fall towa
 | top_a, bot_a, top_b, bot_b and on | the top and bottom plates of each capacitor |
 | dum | both plates of every dummy unit, to be tied to a quiet supply |
 
-`MimArray.pitch()` and `MimArray.footprint()` give the pitch and the bounding box in nm without drawing, and tests/test_mim.py holds the footprint equal to the drawn box. The band-pass's arrays at the plan's counts, (78, 39) and (78, 78), measure 175.86 um by 145.48 um and 175.86 um by 185.02 um. They passed DRC and LVS in a scratch run on 2026-12-25 and are not signed off. In that run Magic extracted 184 fF and 249 fF between the two top plates of each array and 256 fF and 392 fF between the bottom plates, about 1 % to 2.3 % of a capacitor, which the gallery's bench cannot see. A dum bus between the two top buses would cut it at a 3.85 um channel (159 um2 a site), and the band-pass layout must count it.
+`MimArray.pitch()` and `MimArray.footprint()` give the pitch and the bounding box in nm without drawing, and tests/test_mim.py holds the footprint equal to the drawn box. The band-pass's arrays at the plan's counts, (78, 39) and (78, 78), measure 175.86 um by 145.48 um and 175.86 um by 185.02 um. They passed DRC and LVS in a scratch run on 2026-12-25 and are not signed off. In that run Magic extracted 184 fF and 249 fF between the two top plates of each array and 256 fF and 392 fF between the bottom plates, about 1 % to 2.3 % of a capacitor, which the gallery's bench cannot see. A dum bus between the two top buses would cut it at a 3.85 um channel (159 um2 a site), and the band-pass layout must count it. Their capacitance from the high-pass nodes to vss and the substrate is larger, and with both arrays extracted the band-pass misses its midband gain row.
 
 In SPICE the top plate comes first, and each capacitor is one kit device line with its unit count as m. At most 400 active units are drawn.
 

@@ -34,7 +34,7 @@ The design currents are those of the Band-pass sizing study, section Bias curren
 | branch | nfet 1.5/20 | 22 levels of 1 | 10 nA |
 | master diode | pfet 0.42/10 | 32 levels of 2 | 10 nA |
 
-The unit counts alone give ratios up to 4.5 % away from the design ratios, on purpose. Long ladders of the kit's models do not compose exactly. The 208 levels of gm2h conduct 4.7 % more than the series rule says and the 100 levels of gm1h 1.1 % more, while the follower ladders of 7 and 8 levels sit within 0.3 % of it. The counts were therefore chosen by simulating candidate ladders on the master's gate line at tt_27 and taking the one nearest the design ratio with the fewest units. The correction rests on the models alone, and a ladder on silicon that follows the series rule more closely would put gm2h below its ratio by up to 4.5 %. If you change a ladder, simulate it again, because its count alone will not tell you its current.
+The unit counts alone give ratios up to 4.5 % away from the design ratios, on purpose. The counts were chosen at ngspice's default gmin, whose 1 pS across every junction makes the long ladders conduct more than the series rule says (gm2h 4.7 % more, gm1h 1.1 %). At gmin 1e-15, as the band-pass is signed off, they nearly follow the series rule, so gm2h sits about 4 % below its ratio. If you change a ladder, simulate it again, because its count alone will not tell you its current.
 
 ## Unit sizes and area
 
@@ -96,6 +96,6 @@ The whole chain to a transconductor's tails also holds the cell's own reference 
 | fhp | +0.135 % | -0.043 % to +0.174 % |
 | fout | +0.295 % | +0.041 % to +0.374 % |
 
-These figures come from `signoff run signoff/bias.toml` on 2026-12-25, where it ended in SIGNOFF OPEN because the cell has no layout. Every row is met on the schematic. The supply current rose with the followers' currents. Its limit is now the share that the sizing study gives the bias cell, 310.4 nA (the reference, the master branch and every bias pin at 70 C with 5 %), which the run's 296.7 nA at ff_70 meets. Extraction, DRC and LVS were not run, because there is no layout.
+These figures come from `signoff run signoff/bias.toml` on 2026-12-25, where it ended in SIGNOFF OPEN because the cell has no layout. Every row is met on the schematic at ngspice's default gmin. At gmin 1e-15 the ratio row fails for gm2h at every corner and for gm1h at ss_0 and sf_0 at 1.62 V. The supply current rose with the followers' currents. Its limit is now the share that the sizing study gives the bias cell, 310.4 nA (the reference, the master branch and every bias pin at 70 C with 5 %), which the run's 296.7 nA at ff_70 meets. Extraction, DRC and LVS were not run, because there is no layout.
 
 The two measurement methods were checked on a stand-in of ideal sources whose outputs are current-controlled copies of ibias with known errors (+0.5 %, -2 %, +1.2 % and others) and known output resistances. The ratio bench read each error within 1e-4 of a point, the supply current within 1e-5 and the branch's drain voltage exactly, and the compliance bench read the rise at the low end and the fall at the high end of a 100 GOhm and a 2 GOhm output within 0.1 % of the hand figure, each in its own sense.

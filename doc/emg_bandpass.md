@@ -78,7 +78,7 @@ Each method is checked once on a stand-in cell with a hand-worked answer, in tes
 
 ## Performance
 
-`signoff run signoff/bandpass.toml` on 2026-12-25 ended in SIGNOFF OPEN. Every row is measured on the schematic at the 11 corners, and the rows that ask for it over 40 mismatch samples at tt_27. Margin is the distance from the worst figure to the nearer limit.
+`signoff run signoff/bandpass.toml` on 2026-12-25 ended in SIGNOFF OPEN. Every row is measured on the schematic at the 11 corners, and the rows that ask for it over 40 mismatch samples at tt_27. With the two MIM arrays extracted, the gain misses its row at every corner (What is open). Margin is the distance from the worst figure to the nearer limit.
 
 | Row | Limit | Worst | Where | Range | Margin |
 |---|---|---|---|---|---|
@@ -130,11 +130,12 @@ Over the 40 samples f_low and f_high spread by 0.90 % and 0.89 % at 1 sigma, 2.7
 
 The pending list, signoff/pending, holds every item below with its figures.
 
+- With the two MIM arrays as MimArray draws them, extracted, the gain misses -1.5 dB at every corner and over the 40 samples, with vout rated or unloaded, because the arrays' wiring and dummy ring load hp_x and hp_y to vss and the substrate.
 - THD misses -40 dB at 7 of the 11 corners and in 26 of the 40 samples. HD2 sets it, gm_triplet's even-order term with one input on vcm and the other on its own output, which the study's THD budget leaves out (Distortion in the plan). The swing at 1 % THD stands near 200 mVpp, not 290 mVpp, for the same reason.
 - The corners sit 5.5 % and 2.2 % below the study's at gmin 1e-15, so the margin that the study centres for the capacitor spread and the reference is spent at the low edge: by arithmetic from the fs_0 figure, cap_high with ibias 2 % low would put f_low near 158 Hz.
 - Mismatch alone takes 2.7 % of the corners at 3 sigma against the 2.5 % share.
 - The layout, its area, and every row on the extracted netlist.
-- The ac and load benches were run once outside CI at crossings of the locked corners: ss_0, sf_0, fs_0 and ff_70 at 1.62 V, and tt_27, ss_0, fs_0, ff_70 and sf_70 with cap and res both low or both high, on the continuous models. With cap high and ibias 2 % low, f_low reads 158.50 Hz at fs_0 and 158.67 Hz at ss_0 against 160 Hz. Every other case holds.
+- The ac and load benches were run once outside CI at crossings of the locked corners: ss_0, sf_0, fs_0 and ff_70 at 1.62 V, and tt_27, ss_0, fs_0, ff_70 and sf_70 with cap and res both low or both high, on the continuous models. With cap high and ibias 2 % low, f_low reads 158.50 Hz at fs_0 and 158.67 Hz at ss_0 against 160 Hz. Every other case holds on the schematic, whose figures the table gives. With the two MIM arrays extracted, the gain misses at every crossing, and f_low misses 160 Hz with cap high at ibias's value too.
 
 | Crossing | gain | f_low | f_high | f_low, ibias at 0.98 |
 |---|---|---|---|---|

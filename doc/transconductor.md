@@ -107,7 +107,7 @@ Three sizes were tried against the row, each with `signoff sim signoff/transcond
 | bias reference, tails and load mirror four times (reference 12, tails 8 and 12, load 4 units a side) | -1.98 % and +1.88 % | 0.700 pF and 0.715 pF | 5.70 kHz and 5.15 kHz | 23,022 um2 | HD3 of the high-pass gm2 cell -33.2 dB at 8 corners |
 | both, as far as the row needs (narrow 4, reference 18, tails 12 and 18, load 3 units a side) | -1.67 % and +1.56 %, met | 1.304 pF and 1.332 pF | 7.46 kHz and 6.64 kHz | 31,865 um2 | HD3 of the high-pass gm2 cell -33.1 dB at 8 corners, its gm +1.16 % at sf_70 |
 
-The cell as built forecasts 8,240 um2 with one ring for each polarity, within the plan's 8,400 um2 a cell. Only the last size meets the row, at twice the input capacitance and almost four times that budget, and it breaks two rows of the high-pass cells. Each 0.1 pF more at a high-pass cell's input costs about 0.16 dB of the band-pass's midband gain, which has about 0.19 dB left, so the row cannot be met at a capacitance and area that the band-pass can carry. It stands as missed, with the three sizes in the pending row transconductor:spec:gm_mc/schematic. Each area is the sizing study's forecast (every size of kit device drawn as fingered transistors in a ring for each polarity, wired at a routing factor of 1.4).
+The cell as built forecasts 8,240 um2 with one ring for each polarity, within the plan's 8,400 um2 a cell. Only the last size meets the row, at twice the input capacitance and almost four times that budget, and it breaks two rows of the high-pass cells. Each 0.1 pF more at a high-pass cell's input costs about 0.16 dB of the band-pass's midband gain, which has about 0.19 dB left on the schematic and none with the two MIM arrays extracted (emg_bandpass, What is open), so the row cannot be met at a capacitance and area that the band-pass can carry. It stands as missed, with the three sizes in the pending row transconductor:spec:gm_mc/schematic. Each area is the sizing study's forecast (every size of kit device drawn as fingered transistors in a ring for each polarity, wired at a routing factor of 1.4).
 
 ### The binned models
 
